@@ -1,0 +1,54 @@
+SHELL := bash
+.DELETE_ON_ERROR:
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlists
+
+NETLISTS = build/netlists/delay_cell.spice build/netlists/ring.spice
+LAYOUTS = build/layout/delay_cell.gds build/layout/ring.gds
+
+.PHONY: all netlists layouts signoff test unit time-ring clean
+
+all: netlists layouts
+
+netlists: $(NETLISTS)
+layouts: $(LAYOUTS)
+
+# xschem exits with status 10 even when it writes the netlist, so the
+# netlist itself is checked
+build/netlists/%.spice: xschem/%.sch xschem/delay_cell.sch xschem/delay_cell.sym xschem/xschemrc
+	@mkdir -p build/netlists $(HOME)/.xschem
+	$(XSCHEM) $< > build/netlists/$*.xschem.txt 2>&1 || true
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "xschem wrote no netlist for $*"; rm -f $@; exit 1; }
+
+build/layout/delay_cell.gds: layout/delay_cell.tcl layout/columns.tcl build/netlists/delay_cell.spice
+	@mkdir -p build/layout
+	$(MAGIC) layout/delay_cell.tcl > build/layout/delay_cell.magic.txt 2>&1
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+build/layout/ring.gds: layout/ring.tcl layout/delay_cell.tcl layout/columns.tcl build/netlists/ring.spice
+	@mkdir -p build/layout
+	$(MAGIC) layout/ring.tcl > build/layout/ring.magic.txt 2>&1
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+signoff: all
+	signoff run signoff/multiplier.toml
+
+unit:
+	tclsh tests/all.tcl ring_start.test
+
+# every test file, the whole signoff run among them; the last line counts them
+test: all
+	tclsh tests/all.tcl
+
+# one 57-reference-cycle transient of the extracted ring, for the CI budget
+time-ring: all
+	@mkdir -p build/timing
+	signoff extract signoff/multiplier.toml ring
+	sed -e 's|@LIB@|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|' benches/ring_timing.sp > build/timing/run.sp
+	cd build/timing && ngspice -b run.sp > run.txt 2>&1
+	grep -E 'Total analysis time|Transient timepoints|Total elapsed' build/timing/run.txt
+	bash -c 'time signoff sim signoff/multiplier.toml ring --corner tt' 2>&1 | grep -E '^ring tt|^(real|user|sys)' 
+
+clean:
+	rm -rf build

@@ -1,0 +1,195 @@
+#!/usr/bin/env tclsh
+
+namespace eval ringstart {
+    variable cells 8
+    variable minimumRows 100
+    variable minimumTail 48
+    variable startLimit 10
+    variable defaultEnable 20e-9
+}
+
+proc ringstart::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# INPUT
+
+proc ringstart::read_waveforms {path} {
+    variable cells
+    variable minimumRows
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set width [expr {4 * $cells}]
+    set times {}
+    set differentials [lrepeat $cells {}]
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            error "$path:$lineNumber: [llength $fields] fields, expected $width"
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                error "$path:$lineNumber: \"$field\" is not a number"
+            }
+        }
+        set time [lindex $fields 0]
+        if {[llength $times] && $time <= [lindex $times end]} {
+            error "$path:$lineNumber: time $time does not follow [lindex $times end]"
+        }
+        lappend times $time
+        for {set i 0} {$i < $cells} {incr i} {
+            set p [lindex $fields [expr {4 * $i + 1}]]
+            set n [lindex $fields [expr {4 * $i + 3}]]
+            lset differentials $i end+1 [expr {$p - $n}]
+        }
+    }
+    if {[llength $times] < $minimumRows} {
+        error "$path: [llength $times] rows, expected at least $minimumRows"
+    }
+    return [list $times $differentials]
+}
+
+# CROSSINGS
+
+# Each crossing is {time cell direction peak}; peak is the largest |p - n|
+# until the same cell crosses again, empty for a cell's last crossing.
+proc ringstart::crossings {times differentials enable} {
+    set found {}
+    set cell 0
+    foreach values $differentials {
+        set own {}
+        set peak 0.0
+        set lastTime [lindex $times 0]
+        set lastValue [lindex $values 0]
+        foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+            if {($value >= 0) != ($lastValue >= 0)} {
+                set at [expr {$lastTime + ($time - $lastTime) * $lastValue / ($lastValue - $value)}]
+                if {$at > $enable} {
+                    if {[llength $own]} {
+                        lset own end end $peak
+                    }
+                    lappend own [list $at $cell [expr {$value >= 0 ? 1 : -1}] {}]
+                    set peak 0.0
+                }
+            }
+            set peak [expr {max($peak, abs($value))}]
+            set lastTime $time
+            set lastValue $value
+        }
+        lappend found {*}$own
+        incr cell
+    }
+    return [lsort -real -index 0 $found]
+}
+
+# JUDGEMENT
+
+proc ringstart::judge {crossings vdd enable} {
+    variable cells
+    variable minimumTail
+    variable startLimit
+    set count [llength $crossings]
+
+    # cyclic order and swing
+    set first $count
+    for {set j [expr {$count - 1}]} {$j >= 0} {incr j -1} {
+        lassign [lindex $crossings $j] time cell direction peak
+        if {$peak ne {} && $peak < 0.5 * $vdd} {
+            break
+        }
+        if {$j < $count - 1 && [lindex $crossings $j+1 1] != ($cell + 1) % $cells} {
+            break
+        }
+        set first $j
+    }
+
+    # interval extremes to the end
+    set low Inf
+    set high 0.0
+    for {set j [expr {$count - 2}]} {$j >= $first} {incr j -1} {
+        set interval [expr {[lindex $crossings $j+1 0] - [lindex $crossings $j 0]}]
+        set low [expr {min($low, $interval)}]
+        set high [expr {max($high, $interval)}]
+        set shortest($j) $low
+        set longest($j) $high
+    }
+
+    # earliest even tail
+    set start {}
+    for {set k $first} {$k <= $count - $minimumTail} {incr k} {
+        set mean [expr {([lindex $crossings end 0] - [lindex $crossings $k 0]) / ($count - 1 - $k)}]
+        if {$shortest($k) >= 0.5 * $mean && $longest($k) <= 1.5 * $mean} {
+            set start $k
+            break
+        }
+    }
+    if {$start eq {}} {
+        return [dict create starts 0 reason "no cyclic tail of $minimumTail crossings"]
+    }
+
+    set period [expr {2 * $cells * $mean}]
+    set startPeriods [expr {([lindex $crossings $start 0] - $enable) / $period}]
+    if {$startPeriods > $startLimit} {
+        return [dict create starts 0 reason [format "started after %.3g periods, more than %d" \
+            $startPeriods $startLimit]]
+    }
+    return [dict create starts 1 freq_mhz [expr {1e-6 / $period}] start_periods $startPeriods]
+}
+
+# MAIN
+
+proc ringstart::main {arguments} {
+    variable defaultEnable
+    if {[llength $arguments] > 3} {
+        error "usage: tclsh benches/ring_start.tcl ?FILE? ?VDD? ?T_ENABLE?"
+    }
+    lassign $arguments path vdd enable
+    if {$path eq {}} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "no FILE given and SIGNOFF_DIR not set"
+        }
+        set path [file join $::env(SIGNOFF_DIR) ring_start.txt]
+    }
+    if {$vdd eq {}} {
+        if {![info exists ::env(SIGNOFF_VDD)]} {
+            error "no VDD given and SIGNOFF_VDD not set"
+        }
+        set vdd $::env(SIGNOFF_VDD)
+    }
+    if {$enable eq {}} {
+        set enable $defaultEnable
+    }
+    if {![is_number $vdd] || $vdd <= 0} {
+        error "supply \"$vdd\" is not a positive number"
+    }
+    if {![is_number $enable] || $enable < 0} {
+        error "enable time \"$enable\" is not a number of seconds"
+    }
+
+    lassign [read_waveforms $path] times differentials
+    set result [judge [crossings $times $differentials $enable] $vdd $enable]
+    puts "starts = [dict get $result starts]"
+    if {[dict get $result starts]} {
+        puts [format "freq_mhz = %.6g" [dict get $result freq_mhz]]
+        puts [format "start_periods = %.4g" [dict get $result start_periods]]
+    } else {
+        puts "* [dict get $result reason]"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {ringstart::main $::argv} message]} {
+        puts stderr "ring_start: $message"
+        exit 1
+    }
+}

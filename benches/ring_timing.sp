@@ -1,0 +1,25 @@
+* extracted ring over 57 reference cycles, for the CI budget
+.lib @LIB@ tt
+.include ../extracted/ring.spice
+.option acct
+.temp 27
+
+* BIAS
+vbias vddb 0 1.8
+ibn vddb vbn 41.5u
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+ibp vbp 0 41.5u
+xbp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* RING
+vdd vdd 0 1.8
+ven enable 0 pwl(0 0 20n 0 20.1n 1.8)
+xdut vdd 0 vbp vbn enable p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 ring
+
+* 57 periods of 39.375 MHz after enable, at the ring bench's step
+.control
+set num_threads=1
+tran 100p 1468n
+rusage all
+.endc
+.end

@@ -1,0 +1,43 @@
+# Sendel
+
+Sendel sizes current-starved delay lines on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8). It is proved on two blocks that share one delay cell: an edge-combining injection-locked frequency multiplier that turns a 39.375 MHz reference into the 315 MHz carrier of an OOK transmitter, and, for the next release, a ring-oscillator temperature and process sensor.
+
+This release holds the shared delay cell and the eight-cell ring, each drawn in xschem and laid out by Magic Tcl generators, with a start-up bench judged after extraction. The multiplier top, the Sendel program and the sensor are not built yet, and every row they owe stands in signoff/pending.
+
+## On a fresh machine
+
+```
+make        # every netlist and layout, built from source under build/
+make test   # unit tests, design tests and the whole sign-off run; the last line is "N passed, N failed"
+```
+
+The project needs these tools on the PATH: `signoff`, ngspice, xschem, magic, netgen, klayout and tclsh with tcllib. `PDK_ROOT` must point at an open_pdks tree with sky130A. `.ci/run` installs the Debian packages that are missing and stops with a clear message when a tool is still absent.
+
+## Sign-off
+
+`signoff run signoff/multiplier.toml` judges what make has built: DRC and LVS of both cells, extraction, the specification rows over the 35 corners, the lock files and the planted faults. Only a last line of SIGNOFF PASS means signed off. While rows of the specification are not met, the run ends in SIGNOFF OPEN and every open item is listed, with its reason, in signoff/pending. CI accepts OPEN or PASS and fails on FAIL or ERROR.
+
+`signoff/multiplier.limits.toml` and `signoff/sensor.limits.toml` are the locked specification and are never edited.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `xschem/` | schematics and symbols of the delay cell and the ring |
+| `layout/` | Magic Tcl generators that read the sizes from the netlists |
+| `benches/` | signoff decks and their measurement scripts |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/notes/` | engineering notes, among them the delay cell's hand calculation |
+| `reports/` | measured figures with the command that made them |
+| `tests/` | tcltest files, `faults/` patches applied to copies, `misses` for known misses |
+
+## Other targets
+
+| target | does |
+|---|---|
+| `make netlists` | xschem netlists under build/netlists |
+| `make layouts` | GDS of both cells under build/layout |
+| `make signoff` | the sign-off run alone |
+| `make unit` | the measurement tests alone, in seconds |
+| `make time-ring` | one 57-reference-cycle transient of the extracted ring, for the CI budget |
+| `make clean` | removes build/ |
