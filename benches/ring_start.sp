@@ -16,7 +16,7 @@ xdut vdd 0 vbp vbn enable p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 ring
 .control
 set num_threads=1
 tran 100p 430n
-wrdata ring_start.txt v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(p5) v(n5) v(p6) v(n6) v(p7) v(n7)
+wrdata ring_start.txt v(enable) v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(p5) v(n5) v(p6) v(n6) v(p7) v(n7)
 meas tran ring_charge integ i(vdd) from=230n to=430n
 let supply_current_ua = -1e6 * ring_charge / 200e-9
 echo "supply_current_ua = $&supply_current_ua"

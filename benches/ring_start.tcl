@@ -5,7 +5,6 @@ namespace eval ringstart {
     variable minimumRows 100
     variable minimumTail 48
     variable startLimit 10
-    variable defaultEnable 20e-9
 }
 
 proc ringstart::is_number {text} {
@@ -14,6 +13,8 @@ proc ringstart::is_number {text} {
 
 # INPUT
 
+# Columns come in pairs of time and value: enable first, then p and n of
+# every cell in turn.
 proc ringstart::read_waveforms {path} {
     variable cells
     variable minimumRows
@@ -24,8 +25,9 @@ proc ringstart::read_waveforms {path} {
     set text [read $channel]
     close $channel
 
-    set width [expr {4 * $cells}]
+    set width [expr {4 * $cells + 2}]
     set times {}
+    set enables {}
     set differentials [lrepeat $cells {}]
     set lineNumber 0
     foreach line [split $text \n] {
@@ -47,16 +49,36 @@ proc ringstart::read_waveforms {path} {
             error "$path:$lineNumber: time $time does not follow [lindex $times end]"
         }
         lappend times $time
+        lappend enables [lindex $fields 1]
         for {set i 0} {$i < $cells} {incr i} {
-            set p [lindex $fields [expr {4 * $i + 1}]]
-            set n [lindex $fields [expr {4 * $i + 3}]]
+            set p [lindex $fields [expr {4 * $i + 3}]]
+            set n [lindex $fields [expr {4 * $i + 5}]]
             lset differentials $i end+1 [expr {$p - $n}]
         }
     }
     if {[llength $times] < $minimumRows} {
         error "$path: [llength $times] rows, expected at least $minimumRows"
     }
-    return [list $times $differentials]
+    return [list $times $enables $differentials]
+}
+
+# The start is judged from the last rise of enable through half the supply.
+proc ringstart::enable_time {times enables vdd} {
+    set found {}
+    set half [expr {$vdd / 2.0}]
+    set lastTime [lindex $times 0]
+    set lastValue [lindex $enables 0]
+    foreach time [lrange $times 1 end] value [lrange $enables 1 end] {
+        if {$lastValue < $half && $value >= $half} {
+            set found [expr {$lastTime + ($time - $lastTime) * ($half - $lastValue) / ($value - $lastValue)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    if {$found eq {}} {
+        error "enable never rises through [format %.3g $half] V"
+    }
+    return $found
 }
 
 # CROSSINGS
@@ -149,11 +171,10 @@ proc ringstart::judge {crossings vdd enable} {
 # MAIN
 
 proc ringstart::main {arguments} {
-    variable defaultEnable
-    if {[llength $arguments] > 3} {
-        error "usage: tclsh benches/ring_start.tcl ?FILE? ?VDD? ?T_ENABLE?"
+    if {[llength $arguments] > 2} {
+        error "usage: tclsh benches/ring_start.tcl ?FILE? ?VDD?"
     }
-    lassign $arguments path vdd enable
+    lassign $arguments path vdd
     if {$path eq {}} {
         if {![info exists ::env(SIGNOFF_DIR)]} {
             error "no FILE given and SIGNOFF_DIR not set"
@@ -166,17 +187,12 @@ proc ringstart::main {arguments} {
         }
         set vdd $::env(SIGNOFF_VDD)
     }
-    if {$enable eq {}} {
-        set enable $defaultEnable
-    }
     if {![is_number $vdd] || $vdd <= 0} {
         error "supply \"$vdd\" is not a positive number"
     }
-    if {![is_number $enable] || $enable < 0} {
-        error "enable time \"$enable\" is not a number of seconds"
-    }
 
-    lassign [read_waveforms $path] times differentials
+    lassign [read_waveforms $path] times enables differentials
+    set enable [enable_time $times $enables $vdd]
     set result [judge [crossings $times $differentials $enable] $vdd $enable]
     puts "starts = [dict get $result starts]"
     if {[dict get $result starts]} {

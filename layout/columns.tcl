@@ -1,13 +1,5 @@
-# Column placer and channel router for starved-inverter cells.
-# Units are Magic internal units of 5 nm. P devices sit in an upper row under
-# a vdd rail, N devices in a lower row over a vss rail; every column holds at
-# most one P and one N device with their gates on one x. Terminals rise on
-# metal2 to metal1 tracks in three channels: A above the vdd rail (P sources
-# and drains), B between the rows (gates), C below the vss rail (N sources
-# and drains). A net found in more than one channel gets a metal2 riser.
-
+# All lengths are Magic internal units of 5 nm.
 namespace eval columns {
-    variable unit 200            ;# internal units per um
     variable wire 40             ;# metal1 and metal2 wire width
     variable pitch 96            ;# track pitch
     variable cut 52              ;# via1 contact square
@@ -243,6 +235,12 @@ proc columns::pack {channel nets spans bus width} {
 }
 
 # CELL
+# Every column holds at most one P and one N device with their gates on one x.
+# The P row hangs from a vdd rail and the N row stands on a vss rail.
+# Terminals rise on metal2 to metal1 tracks in three channels: A above the
+# vdd rail (P sources and drains), B between the rows (gates) and C below
+# the vss rail (N sources and drains). A net found in more than one channel,
+# and every signal port, gets a metal2 riser column.
 # plan: list of columns, each a dict with keys p and n (device names or "")
 # or riser (a net name). Returns a dict of the drawn geometry for the level above.
 proc columns::build {cellname netlist plan {subckt ""} {ports ""} {bus {vdd vss vbp vbn en enb}}} {
@@ -250,7 +248,6 @@ proc columns::build {cellname netlist plan {subckt ""} {ports ""} {bus {vdd vss 
     variable colgap
     variable railh
     variable edge
-    variable wire
 
     if {$subckt eq ""} { set subckt $cellname }
     lassign [read_subckt $netlist $subckt] subports alldevices
@@ -328,7 +325,6 @@ proc columns::build {cellname netlist plan {subckt ""} {ports ""} {bus {vdd vss 
 
     # terminals: list of {net channel x y} with y the pad centre
     set terminals {}
-    set nets [dict create]
     foreach column $plan center $centers {
         foreach row {p n} {
             if {![dict exists $column $row] || [dict get $column $row] eq ""} continue

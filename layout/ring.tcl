@@ -118,7 +118,7 @@ proc ring::build {netlist} {
     if {$slotpitch < 160} { error "the P row is too low for four metal3 slots" }
     set xr [expr {$right + $stub}]
     set xl [expr {$left - $stub}]
-    # link: from to pair, pair 0 or 1 for each row the link touches
+    # from, to, then row and slot pair for each row the link crosses
     set links {
         {0 1 {0 0}} {1 2 {0 1}} {2 3 {0 0}} {3 4 {0 1 1 1}}
         {4 5 {1 0}} {5 6 {1 1}} {6 7 {1 0}} {7 0 {1 1 0 1}}
