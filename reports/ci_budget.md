@@ -4,24 +4,24 @@ The plan's budget assumed a 57-reference-cycle lock run near 35 s and a CI run o
 
 ## CI run of this landing
 
-Measured on a clean clone of commit 7c308a0 with an empty HOME and the run held to two cores:
+Measured on a clean clone of commit f5b65cd with an empty HOME and the run held to two cores:
 
 ```
 git clone <main> ci && cd ci && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 ```
 
-It ended with `21 passed, 0 failed` and `SIGNOFF OPEN`, in 10 min 22 s of wall time and 1125 s of user CPU.
+It ended with `29 passed, 0 failed` and `SIGNOFF OPEN`, in 7 min 42 s of wall time and 838 s of user CPU. The stage times come from the file times of the run and from the signoff output.
 
-| stage | wall time on 2 cores | source of the figure |
-|---|---|---|
-| netlists and layouts (`make all`) | about 4 s | make output |
-| measurement tests (tests/ring_start.test) | under 10 s | tcltest |
-| coupling tests, three schematic ring runs in a row | about 75 s | tests/coupling.test run alone on one core |
-| signoff drc, lvs and pex of both cells | 30 s | signoff run output (18, 6 and 6 s) |
-| signoff spec, ring bench at 35 corners | 534 s | signoff run output |
-| total | 10 min 22 s | /usr/bin/time |
+| stage | wall time on 2 cores |
+|---|---|
+| netlists and layouts (`make all`) | 3 s |
+| measurement tests (tests/ring_start.test) | a few seconds |
+| coupling tests, three schematic ring runs in a row | about 40 s |
+| signoff drc, lvs and pex of both cells | 21 s (12, 5 and 4 s) |
+| signoff spec: ring bench at 35 corners, restart bench at 4 stop phases | 406 s |
+| total | 7 min 42 s |
 
-The ring bench is the only bench that runs, so the spec stage is about 35 runs of 30 s spread over two cores.
+An earlier run of commit 7c308a0, without the restart bench and while other jobs shared the machine, took 10 min 22 s for 21 tests.
 
 ## Timing of one run
 

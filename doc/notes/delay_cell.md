@@ -94,4 +94,6 @@ Figures at commit 7c308a0, except the restart row, which came with the next comm
 | delay cell area (signoff lvs) | 1268 um2 (58.8 x 21.6 um) |
 | ring area (signoff lvs) | 13487 um2 |
 
+The current is close to what C V f predicts. With about 61 fF on each of the 16 phase nodes (31 fF of devices from the hand calculation and 30 fF of wiring), 16 x 61 fF x 1.8 V x 36.7 MHz gives 64 uA, and the rest of the 84.8 uA is the fight with the cross-coupled stages. The measured figure is therefore within the factor of two that this check can resolve.
+
 The layout adds about 30 fF to every phase node (summed from the capacitors that `signoff extract signoff/multiplier.toml ring` writes), which is about as much as the devices present. The extracted ring therefore needs 41.5 uA where the schematic needed 17.5 uA, and draws 85 uA at tt where the plan budgeted 28 uA for the ring. The ring alone also takes two thirds of the block's 20000 um2 area row. Both figures have to come down before the multiplier can meet its current and area rows. Shorter wiring and shared guard rings in the generator, and sizes from Sendel that count the wiring, are the next steps. The bench bias sits at 41.5 uA so that the extracted ring runs near 39.375 MHz at tt.
