@@ -4,7 +4,7 @@ SHELL := bash
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlists
 
-NETLISTS = build/netlists/delay_cell.spice build/netlists/ring.spice
+NETLISTS = build/netlists/delay_cell.spice build/netlists/ring.spice build/netlists/bench_bias.spice
 LAYOUTS = build/layout/delay_cell.gds build/layout/ring.gds
 
 .PHONY: all netlists layouts signoff test unit time-ring clean
@@ -21,13 +21,18 @@ build/netlists/%.spice: xschem/%.sch xschem/delay_cell.sch xschem/delay_cell.sym
 	$(XSCHEM) $< > build/netlists/$*.xschem.txt 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "xschem wrote no netlist for $*"; rm -f $@; exit 1; }
 
-build/layout/delay_cell.gds: layout/delay_cell.tcl layout/columns.tcl build/netlists/delay_cell.spice
+build/netlists/bench_bias.spice: benches/bench_bias.tcl build/netlists/delay_cell.spice
+	tclsh benches/bench_bias.tcl build/netlists/delay_cell.spice > $@
+
+build/layout/delay_cell.gds: layout/delay_cell.tcl layout/rules.tcl build/netlists/delay_cell.spice
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) layout/delay_cell.tcl > build/layout/delay_cell.magic.txt 2>&1
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-build/layout/ring.gds: layout/ring.tcl layout/delay_cell.tcl layout/columns.tcl build/netlists/ring.spice
+build/layout/ring.gds: layout/ring.tcl layout/delay_cell.tcl layout/rules.tcl build/netlists/ring.spice
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) layout/ring.tcl > build/layout/ring.magic.txt 2>&1
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
@@ -35,7 +40,7 @@ signoff: all
 	signoff run signoff/multiplier.toml
 
 unit:
-	tclsh tests/all.tcl ring_start.test
+	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test
 
 # every test file, the whole signoff run among them; the last line counts them
 test: all
@@ -48,7 +53,7 @@ time-ring: all
 	sed -e 's|@LIB@|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|' benches/ring_timing.sp > build/timing/run.sp
 	cd build/timing && ngspice -b run.sp > run.txt 2>&1
 	grep -E 'Total analysis time|Transient timepoints|Total elapsed' build/timing/run.txt
-	bash -c 'time signoff sim signoff/multiplier.toml ring --corner tt' 2>&1 | grep -E '^ring tt|^(real|user|sys)' 
+	bash -c 'time signoff sim signoff/multiplier.toml ring --corner tt --samples 0' 2>&1 | grep -E '^ring tt|^(real|user|sys)' 
 
 clean:
 	rm -rf build

@@ -1,15 +1,15 @@
 * extracted ring over 57 reference cycles, for the CI budget
 .lib @LIB@ tt
+.include ../netlists/bench_bias.spice
 .include ../extracted/ring.spice
-.option acct
+.option acct klu
 .temp 27
 
 * BIAS
 vbias vddb 0 1.8
-ibn vddb vbn 41.5u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-ibp vbp 0 41.5u
-xbp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+ibn vddb vbn 11.2u
+ibp vbp 0 11.2u
+xbias vddb 0 vbp vbn bench_bias
 
 * RING
 vdd vdd 0 1.8

@@ -1,202 +1,311 @@
 set ::ring_build 1
 source layout/delay_cell.tcl
 
-# The eight cells fold into two rows, 0 to 3 left to right on top and 7 to 4
-# below, so every cell drives a neighbour and the wrap from 7 to 0 stays short.
+# The cells stand in one row in the order 0 7 1 6 2 5 3 4, every other one
+# mirrored, so each link runs over exactly one cell: outputs of two cells
+# meet at every odd cell boundary and inputs at every even one. A link's
+# wire to the true inputs runs above the vss rail and its wire to the
+# complement inputs runs below it, mirrored. Links run on the lower track.
+# Where two links meet at a cell edge one of them rises to the upper track:
+# a link running right leaves its source there, a link running left lands
+# there, so every phase net is drawn from the same pieces, and no link
+# passes over the pins of the other.
 namespace eval ring {
-    variable gap 200             ;# between cells in a row, for the nwell spacing
-    variable rowgap 200
-    variable stub 120            ;# spacing of the end verticals
-    variable order {{0 1 2 3} {7 6 5 4}}
+    variable order {0 7 1 6 2 5 3 4}
+    variable clearance 0.70           ;# a step beyond the farthest pin
+    variable joins {2.90 3.32 3.74}   ;# bias and supply joins left of cell 0
+    variable enable_gap 0.60          ;# between the joins and the enable inverter
 }
 
-proc ring::extend {y x1 x2} {
-    columns::hwire $y [expr {min($x1,$x2) - 32}] [expr {max($x1,$x2) + 32}]
+# x of cell position k, its mirror and its cell index
+proc ring::slot {plan k} {
+    variable order
+    list [expr {$k * [dict get $plan width]}] [expr {$k % 2}] [lindex $order $k]
 }
 
-# a metal2 vertical at x joining metal1 points {x y} through short extensions
-proc ring::join {x points} {
-    set ys {}
-    foreach point $points {
-        lassign $point px py
-        extend $py $px $x
-        columns::via1 $x $py
-        lappend ys $py
+proc ring::position {cell} {
+    variable order
+    lsearch $order $cell
+}
+
+# The edge of the cell at position k where its inputs or outputs lie, and
+# the direction from that edge into the cell.
+proc ring::edge {plan k which} {
+    lassign [slot $plan $k] x0 mirrored
+    set width [dict get $plan width]
+    # unmirrored cells take inputs at their left edge and give outputs at
+    # their right edge
+    if {($which eq "out") != $mirrored} {
+        return [list [expr {$x0 + $width}] -1]
     }
-    columns::vwire $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    list $x0 1
 }
 
-# via2 with its metal2 pad run along y and a metal3 pad all round
-proc ring::via2 {x y} {
-    columns::paint_box via2 [expr {$x-28}] [expr {$y-28}] [expr {$x+28}] [expr {$y+28}]
-    columns::paint_box metal2 [expr {$x-28}] [expr {$y-37}] [expr {$x+28}] [expr {$y+37}]
-    columns::paint_box metal3 [expr {$x-33}] [expr {$y-33}] [expr {$x+33}] [expr {$y+33}]
+# A metal3 piece on one side of the vss rail, squared off half a width
+# past its ends so that pieces meeting at a corner fill it.
+proc ring::hpiece {side y x1 x2} {
+    set half [expr {[rules::get m3_wire] / 2.0}]
+    draw::hwire m3 [expr {$side * $y}] [expr {min($x1,$x2) - $half}] [expr {max($x1,$x2) + $half}] [rules::get m3_wire]
 }
 
-# a metal3 wire at y landing on the metal2 pins at xs
-proc ring::metal3_link {y xs} {
-    foreach x $xs { via2 $x $y }
-    columns::paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 33}] [expr {$y - 30}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 33}] [expr {$y + 30}]
+proc ring::vpiece {side x y1 y2} {
+    set half [expr {[rules::get m3_wire] / 2.0}]
+    draw::vwire m3 $x [expr {$side * (min($y1,$y2) - $half)}] [expr {$side * (max($y1,$y2) + $half)}] [rules::get m3_wire]
 }
 
-proc ring::ytrack {tracks base channel net} {
-    expr {$base + [dict get $tracks $channel,$net]}
-}
+# LINKS
 
-# any track of a net, for cells where it lives in one channel only
-proc ring::anytrack {tracks base net} {
-    foreach channel {B A C} {
-        if {[dict exists $tracks $channel,$net]} { return [ytrack $tracks $base $channel $net] }
+# One phase net from the output of cell from to the inputs of cell to.
+# dest is p when it lands on the true inputs.
+proc ring::link {plan net from to dest} {
+    variable clearance
+    lassign $cell::input_inset inner outer
+    lassign $cell::output_inset near far
+    set side [expr {$dest eq "p" ? 1 : -1}]
+    set source [position $from]
+    set target [position $to]
+    set right [expr {$target > $source}]
+
+    # every wire starts at the far vertical, whichever one it takes
+    lassign [edge $plan $source out] outedge inward
+    set start [expr {$outedge + $inward * $far}]
+    set tap [expr {$outedge + $inward * ([string index $net 0] eq "p" ? $near : $far)}]
+    # and ends at the far pin of the cell on the far side of the input edge
+    lassign [edge $plan $target in] inedge inward
+    set end [expr {$right ? $inedge + $outer : $inedge - $outer}]
+    set pins [list [expr {$inedge + $inward * $inner}] [expr {$inedge + $inward * $outer}]]
+
+    # one step between the tracks, at the source for a link running right
+    # and at the destination for one running left
+    if {$right} {
+        set turn [expr {$outedge + $far + $clearance}]
+        set leave [dict get $plan above]
+        set land [dict get $plan below]
+    } else {
+        set turn [expr {$inedge + $outer + $clearance}]
+        set leave [dict get $plan below]
+        set land [dict get $plan above]
     }
-    error "no track for $net"
+    hpiece $side $leave $start $turn
+    vpiece $side $turn $leave $land
+    hpiece $side $land $turn $end
+    draw::via2 $tap [expr {$side * $leave}]
+
+    # the destination's pins are taken on to the landing track
+    set tracks [dict get $plan tracks]
+    set reach [expr {[rules::get via2] / 2.0 + [rules::get via2_m2_end]}]
+    foreach pin $pins name {in aux} {
+        set via [dict get $tracks $name]
+        set far [expr {$land > $via ? $land + $reach : $land - $reach}]
+        draw::vwire m2 $pin [expr {$side * $via}] [expr {$side * $far}] [rules::get m2_pin]
+        draw::via2 $pin [expr {$side * $land}]
+    }
+    draw::port $net metal3 [expr {($outedge + $inedge) / 2.0}] [expr {$side * [dict get $plan below]}]
 }
 
-proc ring::label_at {net layer x y} {
-    box values [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
-    label $net c $layer
-    port make
+# SHIELDS
+
+# A vss strap of metal2 on every cell edge, between the pins or verticals
+# of the two cells that meet there.
+proc ring::straps {plan} {
+    set width [dict get $plan width]
+    set reach [expr {[dict get [dict get $plan tracks] out] + [rules::get via1] / 2.0 + [rules::get via1_end]}]
+    # the end straps also hold the stand-ins at the ends of the row
+    set ends [expr {max($reach, [dict get $plan above] + [rules::get via2] / 2.0 + [rules::get via2_m2_end])}]
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {$k * $width}]
+        set y [expr {$k % 8 ? $reach : $ends}]
+        draw::vwire m2 $x -$y $y [rules::get m2_width]
+        draw::via1 $x 0.0
+    }
 }
+
+# At each end of the row a link lands on the pins that, inside the row,
+# the other link of the edge would pass: pins and a track tied to the end
+# strap stand in for the other cell and link, so the end links couple as
+# the others do.
+proc ring::end_dummies {plan} {
+    variable clearance
+    lassign $cell::input_inset inner outer
+    set width [dict get $plan width]
+    set last [expr {8 * $width}]
+    set tracks [dict get $plan tracks]
+    set reach [expr {[rules::get via2] / 2.0 + [rules::get via2_m2_end]}]
+    set long [expr {$outer + $clearance + 1.0}]
+    foreach side {1 -1} {
+        # edge, direction out of the row, the track of the missing link
+        foreach {edge outward zone} [list 0.0 -1 below $last 1 above] {
+            set y [dict get $plan $zone]
+            if {$zone eq "below"} {
+                hpiece $side $y [expr {$edge + $outward * $long}] [expr {$edge - $outward * $outer}]
+            } else {
+                # a link running left lands from the lower track by a step
+                set turn [expr {$edge + $outward * ($outer + $clearance)}]
+                hpiece $side $y $turn [expr {$edge - $outward * $outer}]
+                vpiece $side $turn $y [dict get $plan below]
+                hpiece $side [dict get $plan below] $turn [expr {$edge + $outward * $long}]
+            }
+            draw::via2 $edge [expr {$side * $y}]
+            set tip [dict get $plan [expr {$zone eq "below" ? "above" : "below"}]]
+            foreach inset [list $inner $outer] name {in aux} {
+                set x [expr {$edge + $outward * $inset}]
+                set via [dict get $tracks $name]
+                set end [expr {$tip > $via ? $tip + $reach : $tip - $reach}]
+                draw::vwire m2 $x [expr {$side * $via}] [expr {$side * $end}] [rules::get m2_pin]
+                draw::via1 $x [expr {$side * $via}]
+                draw::hwire m1 [expr {$side * $via}] $x [expr {$edge + $outward * [dict get $plan gates $name]}] [rules::get track_width]
+            }
+            # tied to the strap across the top of the pins
+            set tie [dict get $tracks [expr {$tip > [dict get $tracks aux] ? "aux" : "in"}]]
+            draw::hwire m2 [expr {$side * $tie}] $edge [expr {$edge + $outward * $outer}] [rules::get m2_width]
+        }
+    }
+    list [expr {-$long}] [expr {$last + $long}]
+}
+
+# ENDS
+
+# Joins of the two halves' supply and bias lines, left of cell 0.
+proc ring::draw_joins {plan} {
+    variable joins
+    set track [rules::get track_width]
+    foreach x $joins {level name} {tap vdd pcp vbp pcn vbn} {
+        set x [expr {-$x}]
+        set y [dict get $plan $level]
+        foreach side {1 -1} {
+            draw::hwire m1 [expr {$side * $y}] $x 0.0 [expr {$level eq "tap" ? [rules::get rail_height] : $track}]
+            draw::via1 $x [expr {$side * $y}]
+        }
+        draw::vwire m2 $x [expr {-$y}] $y [rules::get m2_width]
+        draw::port $name metal2 $x 0.0
+    }
+}
+
+# The inverter that makes enable_b: a PMOS over an NMOS with one gate, in
+# the upper half's rows, left of the joins. Returns its left edge.
+proc ring::draw_enable {plan devices right} {
+    set p [cell::device $devices enable_p]
+    set n [cell::device $devices enable_n]
+    if {[dict get $p l] != [dict get $n l]} {
+        error "the enable inverter's devices differ in length"
+    }
+    set l [dict get $p l]
+    set edge [expr {[rules::get diff_surround] + [rules::get contact] + [rules::get gate_contact]}]
+    set x0 [rules::snap [expr {$right - 2 * $edge - $l}]]
+    set g1 [expr {$x0 + $edge}]
+    set g2 [expr {$g1 + $l}]
+    set source [expr {$x0 + [rules::get diff_surround] + [rules::get contact] / 2.0}]
+    set drain [expr {$right - [rules::get diff_surround] - [rules::get contact] / 2.0}]
+    set pedge [dict get $plan pedge]
+    set nedge [dict get $plan nedge]
+    set pw [dict get $p w]
+    set nw [dict get $n w]
+    set surround [rules::get diff_surround]
+    set tracks [dict get $plan tracks]
+
+    draw::rect pdiff $x0 $pedge $right [expr {$pedge + $pw}]
+    draw::rect ndiff $x0 [expr {$nedge - $nw}] $right $nedge
+    draw::rect poly $g1 [expr {$nedge - $nw - [rules::get gate_extension]}] $g2 [expr {$pedge + $pw + [rules::get gate_extension]}]
+    foreach x [list $source $drain] {
+        draw::diff_contacts pdc $x [expr {$pedge + $surround}] [expr {$pedge + $pw - $surround}]
+        draw::diff_contacts ndc $x [expr {$nedge - $nw + $surround}] [expr {$nedge - $surround}]
+    }
+    draw::vwire li $source $pedge [dict get $plan tap] [rules::get li_width]
+    draw::vwire li $source 0.0 $nedge [rules::get li_width]
+    draw::vwire li $drain [expr {$nedge - $nw + $surround}] [expr {$pedge + $pw - $surround}] [rules::get li_width]
+    draw::mcon $drain [dict get $tracks enb]
+
+    # the gate is contacted left of the drain strap and taken down to the
+    # lower half's enable track
+    set gate [rules::snap [expr {min(($g1 + $g2) / 2.0, $drain - [rules::get li_width] - [rules::get li_space])}]]
+    set y [dict get $tracks aux]
+    draw::poly_contact $gate $y
+    draw::mcon $gate $y
+    set column [expr {$x0 - 0.4}]
+    draw::hwire m1 $y $column $gate [rules::get track_width]
+    draw::via1 $column $y
+    draw::via1 $column [expr {-[dict get $tracks enb]}]
+    draw::vwire m2 $column [expr {-[dict get $tracks enb]}] $y [rules::get m2_width]
+    draw::hwire m1 [expr {-[dict get $tracks enb]}] $column 0.0 [rules::get track_width]
+    draw::hwire m1 [dict get $tracks enb] $drain 0.0 [rules::get track_width]
+    draw::port enable metal2 $column 0.0
+    expr {$column - 0.4}
+}
+
+# BUILD
 
 proc ring::build {netlist} {
-    variable gap
-    variable rowgap
-    variable stub
-    variable order
-
-    set cell [delay_cell_build $netlist]
-    set enable [columns::build ring_enable $netlist \
-        [list [dict create p Menable_p n Menable_n] [dict create riser enable_b]] \
-        ring {vdd vss enable enable_b} {vdd vss enable enable_b}]
-    set width [dict get $cell width]
-    set height [dict get $cell height]
-    set tracks [dict get $cell tracks]
-    set rail(vdd) [expr {([lindex [dict get $cell vddrail] 0] + [lindex [dict get $cell vddrail] 1]) / 2}]
-    set rail(vss) [expr {([lindex [dict get $cell vssrail] 0] + [lindex [dict get $cell vssrail] 1]) / 2}]
+    variable clearance
+    variable joins
+    variable enable_gap
+    set plan [cell::build build/netlists/delay_cell.spice]
+    lassign [netlist::read $netlist ring] ports devices
+    set width [dict get $plan width]
+    set top [dict get $plan top]
 
     cellname create ring
     load ring
+    box values 0 0 0 0
 
     # CELLS
-    set left [expr {12 * $stub + 200}]
-    foreach row {0 1} {
-        set base [expr {$row == 0 ? $height + $rowgap : 0}]
-        foreach position {0 1 2 3} {
-            set index [lindex $order $row $position]
-            set x [expr {$left + $position * ($width + $gap)}]
-            set origin($index) [list $x $base]
-            box values $x $base $x $base
-            getcell delay_cell
-            identify x$index
-        }
+    for {set k 0} {$k < 8} {incr k} {
+        lassign [slot $plan $k] x mirrored index
+        box values [draw::at $x] [draw::at -$top] [draw::at $x] [draw::at -$top]
+        getcell delay_cell
+        if {$mirrored} { sideways }
+        identify x$index
     }
 
-    # SHARED NETS ALONG EACH ROW
-    set right [expr {$left + 4 * $width + 3 * $gap}]
-    foreach row {0 1} {
-        set base [expr {$row == 0 ? $height + $rowgap : 0}]
-        foreach net {vbp vbn en enb} {
-            extend [ytrack $tracks $base B $net] $left $right
-        }
-        foreach net {vdd vss} {
-            set y [expr {$base + $rail($net)}]
-            box values $left [expr {$y - 60}] $right [expr {$y + 60}]
-            paint metal1
-        }
-    }
-
-    # PHASE LINKS
-    # Each phase node is a metal3 wire over the P row, from the output pin
-    # of its cell to the input pins of the next. Cells 1 to 7 take the
-    # complement output of the cell before on their true inputs; cell 0
-    # takes cell 7 straight, which closes the twist. Wires whose spans
-    # meet in one cell take the other pair of slots.
-    set pins [dict get $cell pins]
-    set band [lrange [dict get $pins outp] 1 2]
-    # four slots spread over the band; the two wires of one link are not neighbours
-    set slotpitch [expr {(([lindex $band 1] - [lindex $band 0] - 120) / 3 / 10) * 10}]
-    if {$slotpitch < 160} { error "the P row is too low for four metal3 slots" }
-    set xr [expr {$right + $stub}]
-    set xl [expr {$left - $stub}]
-    # from, to, then row and slot pair for each row the link crosses
-    set links {
-        {0 1 {0 0}} {1 2 {0 1}} {2 3 {0 0}} {3 4 {0 1 1 1}}
-        {4 5 {1 0}} {5 6 {1 1}} {6 7 {1 0}} {7 0 {1 1 0 1}}
-    }
-    foreach link $links {
-        lassign $link from to slots
-        if {$to == 0} {
-            set wires {outp {inp auxp} outn {inn auxn}}
+    # LINKS
+    # cells 1 to 7 take the complement of the cell before on their true
+    # inputs, and cell 0 takes cell 7 straight, which closes the twist
+    set draw::mirror 1
+    for {set cell 0} {$cell < 8} {incr cell} {
+        set next [expr {($cell + 1) % 8}]
+        if {$next == 0} {
+            link $plan p$cell $cell $next p
+            link $plan n$cell $cell $next n
         } else {
-            set wires {outn {inp auxp} outp {inn auxn}}
-        }
-        set k 0
-        foreach {out inputs} $wires {
-            set net [expr {$out eq "outp" ? "p$from" : "n$from"}]
-            lassign $origin($from) fx fy
-            lassign $origin($to) tx ty
-            set frompoints [list [expr {$fx + [lindex [dict get $pins $out] 0]}]]
-            set topoints {}
-            foreach input $inputs { lappend topoints [expr {$tx + [lindex [dict get $pins $input] 0]}] }
-            if {$fy == $ty} {
-                set y [expr {$fy + [lindex $band 0] + 60 + (2 * $k + [lindex $slots 1]) * $slotpitch}]
-                metal3_link $y [concat $frompoints $topoints]
-                label_at $net metal3 [lindex $frompoints 0] $y
-            } else {
-                # between rows, down a metal2 vertical at the row end
-                set xend [expr {$to == 4 ? $xr + $k * $stub : $xl - $k * $stub}]
-                set y1 [expr {$fy + [lindex $band 0] + 60 + (2 * $k + [lindex $slots 1]) * $slotpitch}]
-                set y2 [expr {$ty + [lindex $band 0] + 60 + (2 * $k + [lindex $slots 3]) * $slotpitch}]
-                metal3_link $y1 [concat $frompoints [list $xend]]
-                metal3_link $y2 [concat $topoints [list $xend]]
-                columns::vwire $xend [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]
-                label_at $net metal3 [lindex $frompoints 0] $y1
-            }
-            incr k
+            link $plan n$cell $cell $next p
+            link $plan p$cell $cell $next n
         }
     }
+    straps $plan
+    lassign [end_dummies $plan] leftmost rightmost
 
-    # ENABLE INVERTER
-    # above the top row at the left end, clear of every row track
-    set ewidth [dict get $enable width]
-    set etracks [dict get $enable tracks]
-    set ebase [expr {2 * $height + 2 * $rowgap}]
-    set ex [expr {$left - 11 * $stub - $ewidth}]
-    box values $ex $ebase $ex $ebase
-    getcell ring_enable
-    identify xenable
-    set eright [expr {$ex + $ewidth}]
-    set erail(vdd) [expr {$ebase + ([lindex [dict get $enable vddrail] 0] + [lindex [dict get $enable vddrail] 1]) / 2}]
-    set erail(vss) [expr {$ebase + ([lindex [dict get $enable vssrail] 0] + [lindex [dict get $enable vssrail] 1]) / 2}]
-
-    # SHARED NETS BETWEEN ROWS
-    set top [expr {$height + $rowgap}]
-    set x [expr {$left - 3 * $stub}]
-    foreach {net enet} {vbp "" vbn "" en enable enb enable_b vdd vdd vss vss} {
-        if {$net in {vdd vss}} {
-            set points [list [list $left [expr {$rail($net)}]] [list $left [expr {$top + $rail($net)}]] [list $eright $erail($net)]]
-        } else {
-            set points [list [list $left [ytrack $tracks 0 B $net]] [list $left [ytrack $tracks $top B $net]]]
-            if {$enet ne ""} { lappend points [list $eright [anytrack $etracks $ebase $enet]] }
-        }
-        join $x $points
-        set portname [expr {$net eq "en" ? "enable" : $net}]
-        if {$net ne "enb"} { label_at $portname metal2 $x [lindex [lindex $points 0] 1] }
-        set x [expr {$x - $stub}]
+    # LEFT END
+    draw_joins $plan
+    set right [expr {-[lindex $joins end] - $enable_gap}]
+    set left [draw_enable $plan $devices $right]
+    set margin [rules::get well_pdiff]
+    foreach side {1 -1} {
+        set draw::mirror $side
+        draw::tap_row nsd nsc $left 0.0 [dict get $plan tap]
+        draw::rect nwell [expr {$left - $margin}] [dict get $plan well] 0.0 $top
     }
-    property FIXED_BBOX "$ex 0 [expr {$xr + 2 * $stub}] [expr {$ebase + [dict get $enable height]}]"
+    set draw::mirror 1
+    draw::tap_row psd psc $left 0.0 0.0
+
+    # PORTS
+    draw::port vdd metal1 [expr {$left + 0.1}] [dict get $plan tap]
+    draw::port vss metal1 [expr {$left + 0.1}] 0.0
+    set x1 [expr {$left - $margin}]
+    set x2 [expr {$rightmost + [rules::get m3_wire] / 2.0}]
+    property FIXED_BBOX "[draw::at $x1] [draw::at -$top] [draw::at $x2] [draw::at $top]"
+    expr {($x2 - $x1) * 2 * $top}
 }
 
 if {[info exists argv0] && [file tail [info script]] eq "ring.tcl"} {
-    set columns::scratch build/layout/scratch/ring
     units internal
     snap internal
     drc off
-    ring::build build/netlists/ring.spice
+    set area [ring::build build/netlists/ring.spice]
     load ring
     file mkdir build/layout
     cd build/layout
+    save delay_cell
     save ring
     gds write ring.gds
+    puts [format "ring: %.0f um2 in its frame" $area]
     quit -noprompt
 }

@@ -18,13 +18,16 @@ proc ring_bench_on_copy {patch} {
     }
     file mkdir $copy/build/netlists
     # xschem exits with status 10 even when it writes the netlist
-    catch {exec xschem -n -s -q -x --rcfile $copy/xschem/xschemrc -o $copy/build/netlists $copy/xschem/ring.sch}
-    if {![file exists $copy/build/netlists/ring.spice]} {
-        error "xschem wrote no netlist for the copy"
+    foreach cell {delay_cell ring} {
+        catch {exec xschem -n -s -q -x --rcfile $copy/xschem/xschemrc -o $copy/build/netlists $copy/xschem/$cell.sch}
+        if {![file exists $copy/build/netlists/$cell.spice]} {
+            error "xschem wrote no netlist of $cell for the copy"
+        }
     }
     set here [pwd]
     cd $copy
-    set status [catch {exec signoff sim signoff/multiplier.toml ring --schematic --corner tt 2>@1} output]
+    exec tclsh benches/bench_bias.tcl build/netlists/delay_cell.spice > build/netlists/bench_bias.spice
+    set status [catch {exec signoff sim signoff/multiplier.toml ring --schematic --corner tt --samples 0 2>@1} output]
     cd $here
     if {![regexp -line {^ring tt: .*\mstarts=([01])\M} $output -> starts]} {
         error "no starts figure in the bench output: $output"

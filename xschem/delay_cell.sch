@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=Mmainp_ps
-W=6
-L=2
+W=1.68
+L=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -23,8 +23,8 @@ C {lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=mainp_vp}
 C {lab_pin.sym} -20 -360 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -360 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mmainp_pw
-W=3
-L=0.6
+W=0.84
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -41,8 +41,8 @@ C {lab_pin.sym} 20 -210 0 1 {name=l6 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 -240 0 0 {name=l7 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -240 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=Mmainp_nw
-W=1.5
-L=0.5
+W=0.84
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -59,8 +59,8 @@ C {lab_pin.sym} 20 -90 0 1 {name=l10 sig_type=std_logic lab=mainp_vn}
 C {lab_pin.sym} -20 -120 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -120 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mmainp_ns
-W=1.5
-L=2
+W=0.84
+L=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -78,8 +78,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {main p} -30 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -360 0 0 {name=Mmainn_ps
-W=6
-L=2
+W=1.68
+L=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,8 +96,8 @@ C {lab_pin.sym} 240 -330 0 1 {name=l18 sig_type=std_logic lab=mainn_vp}
 C {lab_pin.sym} 200 -360 0 0 {name=l19 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 240 -360 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -240 0 0 {name=Mmainn_pw
-W=3
-L=0.6
+W=0.84
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -114,8 +114,8 @@ C {lab_pin.sym} 240 -210 0 1 {name=l22 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 -240 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 240 -240 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -120 0 0 {name=Mmainn_nw
-W=1.5
-L=0.5
+W=0.84
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -132,8 +132,8 @@ C {lab_pin.sym} 240 -90 0 1 {name=l26 sig_type=std_logic lab=mainn_vn}
 C {lab_pin.sym} 200 -120 0 0 {name=l27 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 240 -120 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=Mmainn_ns
-W=1.5
-L=2
+W=0.84
+L=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -151,8 +151,8 @@ C {lab_pin.sym} 200 0 0 0 {name=l31 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 240 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {main n} 190 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -360 0 0 {name=Mauxp_ps
-W=3
-L=2
+W=0.84
+L=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,8 +169,8 @@ C {lab_pin.sym} 460 -330 0 1 {name=l34 sig_type=std_logic lab=auxp_vp}
 C {lab_pin.sym} 420 -360 0 0 {name=l35 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 460 -360 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -240 0 0 {name=Mauxp_pw
-W=1.5
-L=0.6
+W=0.42
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -187,8 +187,8 @@ C {lab_pin.sym} 460 -210 0 1 {name=l38 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 -240 0 0 {name=l39 sig_type=std_logic lab=auxp}
 C {lab_pin.sym} 460 -240 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -120 0 0 {name=Mauxp_nw
-W=0.75
-L=0.5
+W=0.42
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -205,8 +205,8 @@ C {lab_pin.sym} 460 -90 0 1 {name=l42 sig_type=std_logic lab=auxp_vn}
 C {lab_pin.sym} 420 -120 0 0 {name=l43 sig_type=std_logic lab=auxp}
 C {lab_pin.sym} 460 -120 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=Mauxp_ns
-W=0.75
-L=2
+W=0.42
+L=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,8 +224,8 @@ C {lab_pin.sym} 420 0 0 0 {name=l47 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 460 0 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {aux p} 410 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 -360 0 0 {name=Mauxn_ps
-W=3
-L=2
+W=0.84
+L=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -242,8 +242,8 @@ C {lab_pin.sym} 680 -330 0 1 {name=l50 sig_type=std_logic lab=auxn_vp}
 C {lab_pin.sym} 640 -360 0 0 {name=l51 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 680 -360 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 660 -240 0 0 {name=Mauxn_pw
-W=1.5
-L=0.6
+W=0.42
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -260,8 +260,8 @@ C {lab_pin.sym} 680 -210 0 1 {name=l54 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 640 -240 0 0 {name=l55 sig_type=std_logic lab=auxn}
 C {lab_pin.sym} 680 -240 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -120 0 0 {name=Mauxn_nw
-W=0.75
-L=0.5
+W=0.42
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -278,8 +278,8 @@ C {lab_pin.sym} 680 -90 0 1 {name=l58 sig_type=std_logic lab=auxn_vn}
 C {lab_pin.sym} 640 -120 0 0 {name=l59 sig_type=std_logic lab=auxn}
 C {lab_pin.sym} 680 -120 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=Mauxn_ns
-W=0.75
-L=2
+W=0.42
+L=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -297,8 +297,8 @@ C {lab_pin.sym} 640 0 0 0 {name=l63 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 680 0 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {aux n} 630 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -360 0 0 {name=Mlatchp_ps
-W=2.7
-L=2
+W=0.75
+L=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -315,8 +315,8 @@ C {lab_pin.sym} 900 -330 0 1 {name=l66 sig_type=std_logic lab=latchp_vp}
 C {lab_pin.sym} 860 -360 0 0 {name=l67 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 900 -360 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -240 0 0 {name=Mlatchp_pw
-W=0.84
-L=0.6
+W=0.42
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -333,8 +333,8 @@ C {lab_pin.sym} 900 -210 0 1 {name=l70 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 860 -240 0 0 {name=l71 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 -240 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -120 0 0 {name=Mlatchp_nw
-W=0.6
-L=0.5
+W=0.84
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,8 +351,8 @@ C {lab_pin.sym} 900 -90 0 1 {name=l74 sig_type=std_logic lab=latchp_vn}
 C {lab_pin.sym} 860 -120 0 0 {name=l75 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 -120 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=Mlatchp_ns
-W=0.675
-L=2
+W=0.42
+L=1.95
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,8 +370,8 @@ C {lab_pin.sym} 860 0 0 0 {name=l79 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 900 0 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {latch p} 850 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -360 0 0 {name=Mlatchn_ps
-W=2.7
-L=2
+W=0.75
+L=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -388,8 +388,8 @@ C {lab_pin.sym} 1120 -330 0 1 {name=l82 sig_type=std_logic lab=latchn_vp}
 C {lab_pin.sym} 1080 -360 0 0 {name=l83 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1120 -360 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -240 0 0 {name=Mlatchn_pw
-W=0.84
-L=0.6
+W=0.42
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -406,8 +406,8 @@ C {lab_pin.sym} 1120 -210 0 1 {name=l86 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1080 -240 0 0 {name=l87 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1120 -240 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -120 0 0 {name=Mlatchn_nw
-W=0.6
-L=0.5
+W=0.84
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -424,8 +424,8 @@ C {lab_pin.sym} 1120 -90 0 1 {name=l90 sig_type=std_logic lab=latchn_vn}
 C {lab_pin.sym} 1080 -120 0 0 {name=l91 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1120 -120 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=Mlatchn_ns
-W=0.675
-L=2
+W=0.42
+L=1.95
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
