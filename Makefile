@@ -40,7 +40,7 @@ signoff: all
 	signoff run signoff/multiplier.toml
 
 unit:
-	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test
+	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test bench_bias.test
 
 # every test file, the whole signoff run among them; the last line counts them
 test: all

@@ -1,41 +1,39 @@
 # CI budget
 
-The plan's budget assumed a 57-reference-cycle lock run near 35 s and a CI run of 47 minutes on 2 cores. This report holds the measured times of the first landing, which has the delay cell and the ring only.
+The plan's budget allows at most 35 s of CPU for a 57-reference-cycle lock run, 60 s at the very most in CI, and a whole CI run of 60 minutes on 2 cores. This report holds the measured times of the landing with the dense delay cell and ring.
 
 ## CI run of this landing
 
-Measured on a clean clone of commit f5b65cd with an empty HOME and the run held to two cores:
+Measured on a clean clone of commit 179fae6 with an empty HOME and the run held to two cores:
 
 ```
-git clone <main> ci && cd ci && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+git clone <main> ci && cd ci && HOME=$(mktemp -d) taskset -c 0,1 bash -c 'time bash .ci/run'
 ```
 
-It ended with `29 passed, 0 failed` and `SIGNOFF OPEN`, in 7 min 42 s of wall time and 838 s of user CPU. The stage times come from the file times of the run and from the signoff output.
+It ended with `99 passed, 0 failed` and `SIGNOFF OPEN`, in 9 min 50 s of wall time and 18 min 5 s of user CPU. The stage times come from the file times of the run and from the signoff output.
 
 | stage | wall time on 2 cores |
 |---|---|
-| netlists and layouts (`make all`) | 3 s |
-| measurement tests (tests/ring_start.test) | a few seconds |
-| coupling tests, three schematic ring runs in a row | about 40 s |
-| signoff drc, lvs and pex of both cells | 21 s (12, 5 and 4 s) |
-| signoff spec: ring bench at 35 corners, restart bench at 4 stop phases | 406 s |
-| total | 7 min 42 s |
+| netlists and layouts (`make all`) | 5 s |
+| coupling tests, three schematic ring runs in a row | 35 s |
+| measurement and generator tests | a few seconds |
+| signoff drc, lvs and pex of both cells | 11 s (7, 2 and 2 s) |
+| signoff spec: ring bench at 35 corners and 40 mismatch samples, restart bench at 4 stop phases, wiring sum | 531 s |
+| total | 9 min 50 s |
 
-An earlier run of commit 7c308a0, without the restart bench and while other jobs shared the machine, took 10 min 22 s for 21 tests.
+The 40 mismatch samples of the stretch row `ring_interval_dnl_mismatch` are about half of the spec stage. The previous landing, without them, took 7 min 42 s.
 
 ## Timing of one run
 
-`make time-ring` extracts the ring (`signoff extract`), runs benches/ring_timing.sp with `.option acct` and `rusage all`, and times one ring bench run with `signoff sim`. Both figures below were taken this way at commit 7c308a0 with one ngspice thread, each run held to one otherwise idle core of this machine (`taskset -c N`). A first pass of the same transient, while other runs shared the machine, took 129 s.
+`make time-ring` extracts the ring (`signoff extract`), runs benches/ring_timing.sp with `.option acct` and `rusage all`, and times one ring bench run with `signoff sim ... --samples 0`. Both figures below were taken this way at commit 179fae6 with the KLU solver and one ngspice thread, held to one core (`taskset -c 5 make time-ring`) of a machine that other jobs shared.
 
 | run | simulated time | time points | CPU time |
 |---|---|---|---|
-| extracted ring, 57 reference cycles (1468 ns at a 100 ps step) | 1468 ns | 14698 | 54 s of analysis, 62 s in all |
-| one ring bench run (430 ns), extracted, tt | 430 ns | about 4300 | 26 s in all, with the model load and the measurement |
+| extracted ring, 57 reference cycles (1468 ns at a 100 ps step) | 1468 ns | 14694 | 33.8 s of analysis, 42.1 s in all |
+| one ring bench run (430 ns), extracted, tt | 430 ns | 4314 | 16.5 s in all, with the model load and the measurement |
 
-The extracted ring has 226 transistors and 907 capacitors.
+The extracted ring has 226 transistors and about 600 capacitors. The first extracted ring needed 54 s of analysis for the same 57 cycles (62 s in all), with 907 capacitors and the default solver. KLU alone saved 10 to 20% of the analysis on the new ring, with the same edges (delay cell notes, Benches); the same 1468 ns run took 43.0 s of analysis with the default solver and 38.0 s with KLU when both ran side by side.
 
 ## What this means for the lock bench
 
-A 57-cycle run of the ring alone takes 62 s, four times the 15 s that the plan left for it. The block will hold about three times as many devices, so a 57-cycle lock run of the extracted multiplier will cost about 3 minutes of CPU, five times the plan's 35 s. The plan's lock rows (35 corners, 8 enable phases, 2 lock-range and 2 duty references, 47 runs) would then take about 2.4 CPU-hours, or 70 minutes on 2 cores, more than the whole 60-minute CI. The fixed-trim stretch row and the 40 mismatch samples come on top.
-
-So the benches must be restructured before the lock bench is written, as the plan requires above 45 s a run. The levers we see are a shorter run that reaches the measured window from a settled state, a larger step where the measures allow it (checked once against a finer run), and fewer devices in the delay cell. None of these is decided here, and the corner set of the specification stays as it is.
+A 57-cycle run of the ring alone now costs 42 s, against 35 s for the whole lock run in the plan. The block adds the reference stage, the tracking loop, eight squaring stages, the combiner and the output buffer, about twice the ring's devices again, and its fast edges will need smaller steps than the ring's slow ramps. At the ring's cost per device a lock run would take about 90 to 120 s, so the lock bench must still be restructured before it enters CI, as the plan requires above 60 s a run. The levers left are a shorter run that starts from a settled state, and a larger step where the four-times-finer check allows it. At a 200 ps step the ring's frequency moves by 760 ppm against a 25 ps run, which leaves little room under the 1000 ppm row, so the step is the weaker lever for the frequency rows.

@@ -1,6 +1,6 @@
 # Delay cell and eight-cell ring
 
-The delay cell is the one building block that the multiplier and the sensor share. Eight of them form a pseudo-differential ring whose 16 phases are spaced by one step of T_ref / 16 = 1.587 ns at the 39.375 MHz reference. The sizes below come from a short hand calculation. Sendel replaces them once its sizing step exists.
+The delay cell is the one building block that the multiplier and the sensor share. Eight of them form a pseudo-differential ring whose 16 phases are spaced by one step of T_ref / 16 = 1.587 ns at the 39.375 MHz reference. The sizes below come from the hand calculation in this note. Sendel replaces them once its sizing step exists.
 
 ## Circuit
 
@@ -10,7 +10,7 @@ Each output of the cell (outp and outn) is driven by three current-starved inver
 - the auxiliary stage, driven from auxp or auxn, which is the room the injection scheme needs
 - the cross-coupled stage, driven from the opposite output, which keeps the two halves complementary
 
-Because the cross-coupled stage has its own starving devices on the same bias, its strength is a fixed fraction of the drive at every bias and corner. That fraction is the `coupling` parameter. In the ring the auxiliary inputs are tied to the ring inputs, so every cell carries the same load and the same drive. In the multiplier, cell 0's auxiliary inputs will come from the injector, so the injector takes its share of cell 0's drive instead of adding to it (the second option in the architecture's section on the reference input stage).
+Because the cross-coupled stage has its own starving devices on the same bias, its strength is a fixed fraction of the drive at every bias and corner. That fraction is the `coupling` parameter, 0.3 of the main and auxiliary stages together. In the ring the auxiliary inputs are tied to the ring inputs, so every cell carries the same load and the same drive. In the multiplier, cell 0's auxiliary inputs will come from the injector, so the injector takes its share of cell 0's drive instead of adding to it.
 
 Each output also has one clamp device and one dummy of the opposite type, so that both outputs see one n-drain and one p-drain. With `en` low and `enb` high, outp is pulled to vss and outn to vdd.
 
@@ -23,77 +23,108 @@ Each output also has one clamp device and one dummy of the opposite type, so tha
 | en, enb | input | clamp control, active low and active high |
 | outp, outn | output | true and complement output |
 
-| device (per half) | W/L (um) | role |
-|---|---|---|
-| main PMOS / NMOS starving | 6 / 2, 1.5 / 2 | drive current |
-| main PMOS / NMOS switch | 3 / 0.6, 1.5 / 0.5 | sized for matching |
-| auxiliary starving | 3 / 2, 0.75 / 2 | half the main stage |
-| auxiliary switch | 1.5 / 0.6, 0.75 / 0.5 | half the main stage |
-| cross-coupled starving | 2.7 / 2, 0.675 / 2 | 0.3 of main and auxiliary together |
-| cross-coupled switch | 0.84 / 0.6, 0.6 / 0.5 | |
-| clamp and dummy | 0.42 / 0.15 | |
+| device (per half) | PMOS W/L (um) | NMOS W/L (um) | role |
+|---|---|---|---|
+| main starving | 1.68 / 1.75 | 0.84 / 1.75 | drive current, equal to the bias current |
+| main switch | 0.84 / 0.3 | 0.84 / 0.3 | |
+| auxiliary starving | 0.84 / 1.75 | 0.42 / 1.75 | half the main stage |
+| auxiliary switch | 0.42 / 0.3 | 0.42 / 0.3 | |
+| cross-coupled starving | 0.75 / 1.75 | 0.42 / 1.95 | 0.3 of main and auxiliary together |
+| cross-coupled switch | 0.42 / 0.3 | 0.84 / 0.3 | |
+| clamp and dummy | 0.42 / 0.15 | 0.42 / 0.15 | |
+
+The switch gates of a phase node and the wiring of its link are most of its capacitance, while the starving devices only set the current and its matching. So the switches are as small as the 1.2% target allows, and the starving devices are long for matching at a modest gate area on `vbp` and `vbn`. Each switch pair shares one length so that its gate runs straight across both rows of the layout.
 
 ## Hand calculation
 
-The assumptions are the square law with uCox of 270 uA/V2 for the NMOS and 60 uA/V2 for the PMOS, Cox = 8.3 fF/um2 from the kit's 4.148 nm oxide, two thirds of Cox W L as the switching gate load, and the kit's threshold mismatch coefficients (`sw_mm_vth0`, 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8, for one device).
+The assumptions are the square law with k' of 250 uA/V2 for the NMOS and 60 uA/V2 for the PMOS, Cox = 8.3 fF/um2 from the kit's 4.148 nm oxide, the kit's overlap and junction coefficients (cgdo 0.245 fF/um for the NMOS and 0.052 fF/um for the PMOS, cj 0.79 and 1.24 fF/um2, the PMOS sidewall 0.37 fF/um), and the kit's threshold mismatch model. That model gives sigma(Vt) = A / sqrt(W L) with A = 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8, and multiplies the NMOS figure by a factor for small sizes (1.5 for 0.84/0.3, 2.7 for 0.42/0.3).
 
-**Load.** One output drives the main and auxiliary switches of the next cell (2.7 um2 of PMOS and 1.125 um2 of NMOS gate) and the cross-coupled switches of its own cell (0.8 um2). Two thirds of Cox on 4.6 um2 is 26 fF. With about 5 fF of drains the node is near 31 fF.
+**Phase node.** One output (p1 in the ring, counted on the extracted ring) carries these capacitances:
 
-**Current.** The step is set mainly by the falling ramp. It has to travel from 1.8 V down to about 0.75 V, where the next PMOS switch turns on, so the swing is about 1.05 V. The ramp current is the main and auxiliary NMOS starving current (1.5 I), less the share that the cross-coupled PMOS pushes against it (a coupling of 0.3). Then
-
-I = C dV / (1.5 (1 - 0.3) t_step) = 31 fF x 1.05 V / (1.05 x 1.587 ns) = 19.5 uA
-
-per main starving device. The schematic needs 17.5 uA for 38.8 MHz (see Measured below), within 10% of this figure.
-
-**Starving devices.** At 17.5 uA the main NMOS (W/L 0.75) has an overdrive of 0.42 V and the main PMOS (W/L 3) of 0.44 V, so both have a gm/ID near 4.7 /V. That is low enough for good current matching and leaves about 0.45 V of headroom at 1.71 V for the PMOS, whose threshold is close to 1 V. A length of 2 um keeps the drain capacitance on the virtual rails small. A first prototype with 4 um starving devices was slower and matched worse, because its larger drains shared charge with the output.
-
-**Matching.** The plan's target is 0.7% delay sigma per interval. Each crossing of true and complement is the mean of one falling half and one rising half, so the interval sigma is half the root sum of squares of the two halves.
-
-| term | sigma of Vt | effect on the step |
+| part | devices | fF |
 |---|---|---|
-| NMOS starving, main and auxiliary (4.5 um2) | 1.58 mV | 0.76% (x gm/ID) |
-| PMOS starving, main and auxiliary (18 um2) | 1.38 mV | 0.63% |
-| PMOS switches on the 0.66 V/ns falling ramp (2.7 um2) | 3.56 mV | 5.4 ps, 0.34% |
-| NMOS switches (1.125 um2) | 3.16 mV | 4.8 ps, 0.30% |
-| cross-coupled starving, weighted by 0.3 | 2.5 to 2.9 mV | 0.34 to 0.42% |
+| gates of the next cell's main and auxiliary switches | PMOS and NMOS, 0.378 um2 each, Cox W L | 6.3 |
+| gates of the own cell's cross-coupled switches of the other half | 0.126 um2 PMOS, 0.252 um2 NMOS | 3.1 |
+| overlap of those gates and of the own switches' drains | 2 cgdo W | 1.9 |
+| drain junctions | 0.38 um2 PMOS, 0.48 um2 NMOS, at a mean reverse bias | 1.8 |
+| wiring, extracted | | 7.7 |
+| total | | 20.8 |
 
-The falling half comes to 0.93% and the rising half to 0.77%, which gives 0.60% per interval. The same arithmetic puts minimum 0.42/0.15 switches at 2.2% for the PMOS alone. The plan saw 5 to 6% for minimum switches in a tt_mm run, so this simple trip-point model is optimistic by a factor of two or more, and the margin to 0.7% is thinner than the table suggests. The Monte Carlo comparison of the cell is a step of Sendel's prediction check and has not been run in this repository.
+Summed from the capacitors that `signoff extract signoff/multiplier.toml ring` writes, 1.2 fF of the 7.7 fF of wiring couples to the complement of the same cell, 4.9 fF to static nets (substrate, supplies, bias and enable lines), 0.6 fF to the inputs and outputs of the two cells the net joins, and 0.9 fF to the wires of the two other links that it meets at cell edges.
 
-**Coupling.** A coupling of 0.3 slows each edge by the fight with the cross-coupled stage, but holds the halves complementary. The working range was probed at schematic level with tests/coupling.test. With every cross-coupled device ten times wider (coupling 3, switches near three times the main ones) the ring stays frozen. With the cross-coupled pair starved to under 5% of the drive the ring still starts and runs, because the clamped start has a single edge whose two single-ended halves stay eight stages apart without any coupling. The lower limit therefore has to come from the injection runs, and the test is listed as a known miss.
+**Current.** C V f on 16 such nodes at 39.375 MHz and 1.8 V is 16 x 20.8 fF x 1.8 V x 39.375 MHz = 23.6 uA. The extracted ring draws 32.1 uA at tt scaled to 39.375 MHz (see Measured), 1.36 times C V f. The rest is the fight with the cross-coupled stage, the charge of the internal nodes between starving devices and switches, and crowbar current on the slow ramps, as the plan's 30% fight allows. The ring's line in the current budget is 42 uA.
+
+**Matching.** Each crossing of true and complement is the mean of one falling half and one rising half, so the sigma of an interval is half the root sum of squares of the two halves. In a half, the starving current sets the ramp of the own node, which we take as half of each step; the other half is the input's ramp up to the switch threshold, which the switches' threshold mismatch moves by sigma(Vt) over a ramp of 0.9 V a step. A starving device's current mismatch is gm/ID times its sigma(Vt), weighted by its share of the net drive, and the net drive is the main and auxiliary current less the opposing cross-coupled current, 0.7 of the first. At the bench bias of 11.2 uA the main NMOS starving device has an overdrive of 0.43 V (gm/ID 4.6 /V) and the main PMOS one of 0.62 V (gm/ID 3.2 /V).
+
+| term | sigma(Vt) | falling half | rising half |
+|---|---|---|---|
+| main NMOS starving, 0.84/1.75 | 3.7 mV | 0.82% | |
+| auxiliary NMOS starving, 0.42/1.75 | 6.7 mV | 0.74% | |
+| cross-coupled PMOS starving, opposing | 5.1 mV | 0.35% | |
+| main and auxiliary NMOS switches, weighted 2/3 and 1/3 | 12.4 and 25.5 mV | 1.31% | |
+| main PMOS starving, 1.68/1.75 | 3.4 mV | | 0.52% |
+| auxiliary PMOS starving, 0.84/1.75 | 4.8 mV | | 0.37% |
+| cross-coupled NMOS starving, opposing | 6.3 mV | | 0.62% |
+| main and auxiliary PMOS switches | 11.7 and 16.5 mV | | 1.05% |
+| half | | 1.75% | 1.38% |
+
+The sigma per interval is then 1.12%, under the 1.2% target. The 40-sample Monte Carlo of the extracted ring gives 1.06% (see Measured), so the calculation is close for these sizes. The NMOS switches are the largest terms because the kit's small-size factor nearly doubles their mismatch, so the main and cross-coupled NMOS switches are 0.84 wide. The auxiliary ones stay at 0.42 because they carry a third of the drive, so their threshold weighs a third in the trip point.
+
+**The -30 dBc stretch row.** It needs 0.5% per interval. Switch terms fall as one over the square root of gate area and starving terms, at a fixed W/L and current, as one over L, so every device scaled by 2.1 in both dimensions brings 1.12% to about 0.5%. That puts about 41 fF of gate, 3 fF of overlap and 4 fF of drain on a node, and the longer starving devices widen the cell and its links to about 13 fF of wiring, 61 fF in all. At the same ratio to C V f the ring would then draw about 95 uA, more than twice its 42 uA line, so the stretch row is not pursued in the ring's sizes.
+
+**Coupling.** A coupling of 0.3 slows each edge by the fight with the cross-coupled stage, but holds the halves complementary. tests/coupling.test runs the schematic ring on patched copies. With every cross-coupled device ten times wider the ring stays frozen. With the cross-coupled pair starved to under 5% of the drive the ring still starts and runs, because the clamped start has a single edge whose two single-ended halves stay eight stages apart without any coupling. The lower limit therefore has to come from the injection runs, and that test is listed as a known miss.
 
 ## Ring and enable
 
-Cells 1 to 7 take the complement output of the cell before on their true inputs, and cell 0 takes cell 7 straight. The seven twisted links and one straight link form the single twist of the ring. They also make the clamped state, outp low and outn high in every cell, consistent everywhere except at cell 0, so when `enable` rises exactly one edge leaves cell 0. Every cell is clamped, not only cell 0, so the ring restarts from the same single-edge state however long it was off and wherever the edge was when `enable` fell. This is the fix for case 1 of the second plan review.
+Cells 1 to 7 take the complement output of the cell before on their true inputs, and cell 0 takes cell 7 straight. The seven twisted links and one straight link form the single twist of the ring. They also make the clamped state, outp low and outn high in every cell, consistent everywhere except at cell 0, so when `enable` rises exactly one edge leaves cell 0. Every cell is clamped, not only cell 0, so the ring restarts from the same single-edge state however long it was off and wherever the edge was when `enable` fell.
 
 `enable` drives the PMOS clamps directly, and an inverter in the ring (0.84/0.15 and 0.42/0.15) makes `enable_b` for the NMOS clamps.
 
-Two benches judge the start on the extracted ring, both with `benches/ring_start.tcl`, which finds the last rise of `enable` and then asks for a tail of at least three periods in which the 16 differential crossings come in ring order, with every interval within 0.5 to 1.5 times their mean and every differential swing above half the supply. The ring must reach that tail within ten of its own periods.
-
-- `ring_starts` (benches/ring_start.sp) starts the ring once from the clamped state, at all 35 corners.
-- `ring_restarts` (benches/ring_restart.sp) stops the running ring at four phases of its period, holds `enable` low for 40 ns with the bias pulled off as the block's bias generator will do, and starts it again, at tt. This is the short-off-time case of the second plan review.
-
-The bias comes from diode-connected devices fed by bench current sources, sized as the main starving devices, so the main stage carries the bench current.
-
 ## Layout
 
-`layout/columns.tcl` places the kit's Magic device generators in columns, each with one PMOS over one NMOS and their gates on one vertical line, every device in its own guard ring. The PMOS row hangs from a vdd rail and the NMOS row stands on a vss rail. Terminals rise on metal2 to metal1 tracks in three channels (sources and drains above the PMOS row and below the NMOS row, gates between the rows), and nets that reach more than one channel get a metal2 riser. Tracks of nets whose spans do not overlap share one line. The starving devices sit at the outer ends of the cell and the switches near the middle, next to the pins of inp, inn, auxp, auxn, outp and outn. The generators read every W and L from the xschem netlist, so new sizes need no edit of the layout scripts.
+`layout/rules.tcl` holds the rules in one dictionary and the drawers that the generators share: contact columns, the stacked pads of a contact or via, tap rows, wires. `layout/delay_cell.tcl` and `layout/ring.tcl` read every W and L from the xschem netlists.
 
-The ring folds into two rows (cells 0 to 3 on top, 7 to 4 below), so every cell drives a neighbour and the wrap from 7 to 0 is as short as the other links. Each phase node is one metal3 wire over the PMOS row from the output pin of one cell to the input pins of the next.
+**Cell.** The cell is two halves mirrored about the vss rail, outp's above and outn's below. Each half is one row of PMOS over one row of NMOS, and each stage is one strip of diffusion in each row: the starving device and the switch in series with no contact between them, and a contact column shared by two devices on each output and source. The switch gates run straight from the NMOS row to the PMOS row as in a standard cell. Where two devices on one strip differ in width the strip steps down one diffusion extension from the wider gate. The rows share tap rows under the vdd and vss rails, which run across the cell and, in the ring, across all cells. Between the rows of a half lie five metal1 tracks: the two inputs, the output, the cross-coupled input and the clamp enable. Each output has a metal2 vertical near the output edge that joins its own output track to the cross-coupled gate in the other half; both verticals run the same length. The inputs are metal2 pins near the input edge. The cell is 9.08 um wide and 13.48 um high.
+
+**Ring.** The cells stand in one row in the order 0, 7, 1, 6, 2, 5, 3, 4, and every other cell is mirrored, so every link spans exactly one cell: the outputs of two cells meet at every odd cell edge and the inputs of two cells at every even one. A link's wire to the true inputs runs in the upper half and its wire to the complement inputs in the lower half, so a wire and its complement are 3 um apart. Links run on a metal3 track below the input pins' vias. Where two links meet at a cell edge, one rises to a second track above the pins: a link running right leaves its source there and a link running left lands there. So every link is drawn from the same pieces, one step between the tracks among them, and no link passes over the pins of the other cell at its destination. The pins of a destination are taken down or up to the landing track by the ring, and both come out equally long. A vss strap of metal2 stands on every cell edge between the two cells' pins or verticals.
+
+At the two ends of the row a link lands alone. Metal tied to the end straps stands in for the other cell's pins and the other link's wire there, which gives back part of the capacitance that the end links lack.
+
+**Residual pattern.** With no mismatch the extracted ring at tt repeats a pattern of about -0.6% on the intervals that end at cells 3 and 4, +0.3 to +0.6% on those ending at cells 5 and 6, and less elsewhere (`interval_dnl` 0.0065). Two causes remain. The links 3 to 4 and 7 to 0 land at the ends of the row and carry 0.08 to 0.16 fF less than the others, and the cells at the two ends of the fold (3 and 4, 7 and 0) meet at a cell edge with phases only one step apart, so their coupling there acts while both nodes move. The share of each in the pattern was not separated. The pattern stays well inside the 0.01 share of the edge DNL at every corner.
+
+The ring with its joins, end stand-ins and the enable inverter takes 1104 um2.
+
+## Benches
+
+The bench bias comes from diode-connected devices fed by bench current sources. `benches/bench_bias.tcl` writes them into build/netlists/bench_bias.spice from the delay cell's netlist, as copies of the main starving devices, so the main stage carries the bench current and a new size needs no edit of a bench. signoff takes the file through `[spice] include`. The bench current is 11.2 uA, which runs the extracted ring near 39.375 MHz at tt.
+
+- `ring_starts` (benches/ring_start.sp) starts the ring once from the clamped state, at all 35 corners.
+- `ring_restarts` (benches/ring_restart.sp) stops the running ring at four phases of its period, holds `enable` low for 40 ns with the bias pulled off as the block's bias generator will do, and starts it again, at tt.
+
+`benches/ring_start.tcl` finds the last rise of `enable` and then asks for a tail of at least three periods in which the 16 differential crossings come in ring order, with every interval within 0.5 to 1.5 times their mean and every differential swing above half the supply. The ring must reach that tail within ten of its own periods. Over the last 8 whole periods of the tail it also prints the mean supply current, that current scaled to 39.375 MHz by the measured frequency, and `interval_dnl`, the largest deviation of the 16 intervals, each averaged over the 8 periods, from their mean. `benches/phase_wiring.tcl` sums the extracted capacitors on each phase net.
+
+Each of these figures was compared once with a second computation. On a schematic run at tt the post script's current agreed with ngspice's own `meas tran ... integ i(vdd)` over the same window within 0.02%. The wiring sums of the extracted ring agreed with a plain sum of the same capacitor lines to the last digit. The interval arithmetic and the spur model of `benches/interval_study.tcl` are checked against synthetic waveforms in their tests, the spur against the sideband pi f0 A of a sinusoidal edge displacement.
+
+**Solver and time step.** The benches run with ngspice's KLU solver (`[spice] options = "klu"`). At tt on the extracted ring, runs with and without it have the same 4314 time points, and the 129 crossings of the last 8 periods agree to 1e-8 ps. KLU took 7.2 to 11.1 s of analysis against 8.5 to 10.5 s for the default solver, over six pairs of runs on a shared machine.
+
+The ring bench steps at 100 ps. Against a run at 25 ps at tt, 100 ps reads the frequency 153 ppm low, the current 0.025% high and `interval_dnl` 3.4e-5 low, and moves the last edge at 429 ns by 61 ps; no interval label changes by more than 0.004% of the mean interval. At 200 ps the frequency error is 761 ppm and the last edge moves by 303 ps. A step finer than 25 ps does not converge with ngspice's default tolerances (6.25 ps reads 590 ppm high); with reltol 1e-5 and tighter absolute tolerances a 6.25 ps run lies within 9 ppm of the 25 ps one. The figure `freq_mhz` averages the whole tail, whose first period runs about 0.5% fast, so it reads about 400 ppm above the frequency of the last 8 periods that the current scaling uses.
 
 ## Measured
 
-Figures at commit 7c308a0, except the restart row, which came with the next commit. The schematic figure is from `signoff sim signoff/multiplier.toml ring --schematic --corner tt --at ibias=17.5e-6`, the others from `signoff run signoff/multiplier.toml` on the extracted ring at the bench bias of 41.5 uA. The restart takes about two periods in every case because the bias has to come back from its off state, and the equal times show that the ring starts from the same clamped state whatever the phase at which it was stopped.
+Unless stated otherwise, figures are from `signoff run signoff/multiplier.toml` in the CI run of commit 179fae6 (reports/ci_budget.md), on the extracted ring at the bench bias of 11.2 uA.
 
 | figure | value |
 |---|---|
-| schematic ring at tt, 17.5 uA bias | 38.8 MHz, 51.2 uA |
-| extracted ring at tt, 41.5 uA bias | 36.7 MHz, 84.8 uA |
-| extracted ring over the 35 corners, 41.5 uA bias | 32.7 to 40.0 MHz, 69 to 102 uA |
+| delay cell area (signoff lvs) | 127.3 um2 |
+| ring area, row `ring_area` (at most 5000 um2) | 1103.8 um2 |
+| largest phase net wiring, row `phase_node_wiring` (at most 8 fF) | 7.68 fF (p4); the end links 7.47 to 7.55 fF |
+| ring current at tt scaled to 39.375 MHz, row `ring_current_budget` (at most 42 uA) | 32.1 uA (31.9 uA at 39.1 MHz) |
+| interval evenness over the 35 corners, row `ring_interval_dnl` (at most 0.01) | 0.0065 at tt, 0.0063 to 0.0074 |
+| free-running frequency over the 35 corners (`freq_mhz`) | 36.5 to 42.0 MHz, 39.1 MHz at tt |
+| ring current over the 35 corners, not scaled | 26.0 to 38.9 uA |
 | ring_starts over the 35 corners | 1 at every corner |
-| ring_restarts at tt, stop phases 0, 0.25, 0.5 and 0.75 | 1 at every phase, in 1.92 to 1.93 periods |
-| delay cell area (signoff lvs) | 1268 um2 (58.8 x 21.6 um) |
-| ring area (signoff lvs) | 13487 um2 |
+| ring_restarts at tt, stop phases 0, 0.25, 0.5 and 0.75 | 1 at every phase, in 2.10 periods |
 
-The current is close to what C V f predicts. With about 61 fF on each of the 16 phase nodes (31 fF of devices from the hand calculation and 30 fF of wiring), 16 x 61 fF x 1.8 V x 36.7 MHz gives 64 uA, and the rest of the 84.8 uA is the fight with the cross-coupled stages. The measured figure is therefore within the factor of two that this check can resolve.
+**Monte Carlo.** `signoff sim signoff/multiplier.toml ring --corner tt --samples 40` followed by `tclsh benches/interval_study.tcl build/signoff/multiplier.sim.ring/spec/ring` (fixed seeds, at 179fae6) gives a sigma per interval of 1.06%, between 0.82% and 1.23% for the 16 intervals, against 1.12% from the hand calculation and the 1.2% target. The plan's 16-interval spur model on the sampled intervals gives a median sideband of -34.8 dBc and a worst of -26.8 dBc, against the -20 dBc row. The largest interval deviation of a sample (`interval_dnl` with mismatch) lies between 0.012 and 0.043; the stretch row `ring_interval_dnl_mismatch` sets 0.042, 3.5 times the 1.2% target, and one sample of the 40 misses it.
 
-The layout adds about 30 fF to every phase node (summed from the capacitors that `signoff extract signoff/multiplier.toml ring` writes), which is about as much as the devices present. The extracted ring therefore needs 41.5 uA where the schematic needed 17.5 uA, and draws 85 uA at tt where the plan budgeted 28 uA for the ring. The ring alone also takes two thirds of the block's 20000 um2 area row. Both figures have to come down before the multiplier can meet its current and area rows. Shorter wiring and shared guard rings in the generator, and sizes from Sendel that count the wiring, are the next steps. The bench bias sits at 41.5 uA so that the extracted ring runs near 39.375 MHz at tt.
+**Cell alone.** The delay cell has 28 devices and 12 ports, and the ring 226 devices and 21 ports, clean in signoff's drc and lvs.
