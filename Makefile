@@ -21,7 +21,7 @@ build/netlists/%.spice: xschem/%.sch xschem/delay_cell.sch xschem/delay_cell.sym
 	$(XSCHEM) $< > build/netlists/$*.xschem.txt 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "xschem wrote no netlist for $*"; rm -f $@; exit 1; }
 
-build/netlists/bench_bias.spice: benches/bench_bias.tcl build/netlists/delay_cell.spice
+build/netlists/bench_bias.spice: benches/bench_bias.tcl layout/rules.tcl build/netlists/delay_cell.spice
 	tclsh benches/bench_bias.tcl build/netlists/delay_cell.spice > $@
 
 build/layout/delay_cell.gds: layout/delay_cell.tcl layout/rules.tcl build/netlists/delay_cell.spice

@@ -96,8 +96,8 @@ proc ring::link {plan net from to dest} {
     set reach [expr {[rules::get via2] / 2.0 + [rules::get via2_m2_end]}]
     foreach pin $pins name {in aux} {
         set via [dict get $tracks $name]
-        set far [expr {$land > $via ? $land + $reach : $land - $reach}]
-        draw::vwire m2 $pin [expr {$side * $via}] [expr {$side * $far}] [rules::get m2_pin]
+        set tip [expr {$land > $via ? $land + $reach : $land - $reach}]
+        draw::vwire m2 $pin [expr {$side * $via}] [expr {$side * $tip}] [rules::get m2_pin]
         draw::via2 $pin [expr {$side * $land}]
     }
     draw::port $net metal3 [expr {($outedge + $inedge) / 2.0}] [expr {$side * [dict get $plan below]}]

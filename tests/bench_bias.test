@@ -45,7 +45,7 @@ test bench_bias-2.1 {a missing starving device fails} -body {
 
 test bench_bias-2.2 {a width that is not a number fails} -body {
     run_bias [file join $cases bias_garbled.spice]
-} -match glob -result {1 {} {*Mmainp_ps has no numeric w}}
+} -match glob -result {1 {} {*XMmainp_ps has no w}}
 
 test bench_bias-2.3 {a missing netlist fails} -body {
     run_bias [file join [temporaryDirectory] absent.spice]

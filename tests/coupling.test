@@ -10,7 +10,7 @@ proc ring_bench_on_copy {patch} {
     set copy [file join $root build tests coupling_[file rootname [file tail [expr {$patch eq "" ? "clean" : $patch}]]]]
     file delete -force $copy
     file mkdir $copy
-    foreach folder {xschem benches signoff} {
+    foreach folder {xschem benches layout signoff} {
         file copy [file join $root $folder] $copy
     }
     if {$patch ne ""} {
