@@ -6,10 +6,11 @@ XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlists
 
 NETLISTS = build/netlists/delay_cell.spice build/netlists/ring.spice build/netlists/bench_bias.spice
 LAYOUTS = build/layout/delay_cell.gds build/layout/ring.gds
+TABLES = build/tables/pelgrom.tsv
 
-.PHONY: all netlists layouts signoff test unit time-ring clean
+.PHONY: all netlists layouts tables signoff test unit time-ring clean
 
-all: netlists layouts
+all: netlists layouts tables
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
@@ -36,11 +37,17 @@ build/layout/ring.gds: layout/ring.tcl layout/delay_cell.tcl layout/rules.tcl bu
 	$(MAGIC) layout/ring.tcl > build/layout/ring.magic.txt 2>&1
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# device tables of every corner and temperature, and the kit's mismatch
+tables: $(TABLES)
+
+$(TABLES): bin/sendel $(wildcard sendel/*.tcl)
+	bin/sendel tables
+
 signoff: all
 	signoff run signoff/multiplier.toml
 
 unit:
-	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test bench_bias.test
+	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test bench_bias.test sendel.test
 
 # every test file, the whole signoff run among them; the last line counts them
 test: all

@@ -1,10 +1,14 @@
 Design review table
 ===================
 
-Each row is one finding of the plan's design review, with the check that
-covers it in this repository. A finding whose check does not exist yet says
-so, and names the step of the plan that adds it. Findings R1 to R8 of the
-first round are not entered here yet; the Sendel tables step enters them.
+Each row of the first table is one finding of the plan's design review, with
+the check that covers it in this repository. R1 to R8 come from the review's
+first round, and R9 to R13 from its second round, which checked the budgets
+after the first extracted ring. A finding whose check does not exist yet says
+so, and names the step of the plan that adds it. A row of the specification
+stays open on ``signoff/pending`` until the part that it judges is built, and
+such a row is not counted as coverage. The second table holds three cases
+that a second review found by reading the plan.
 
 .. list-table::
    :header-rows: 1
@@ -15,6 +19,142 @@ first round are not entered here yet; the Sendel tables step enters them.
      - Failing case
      - Fix
      - Covered by
+   * - R1
+     - high
+     - In lock, cells 1 to 7 keep their free-running delay, so cell 0's
+       interval takes the whole period error and is about 1 + 7e steps for a
+       free-running error e. A 3-bit trim over 2.0:1 has steps of 10.4%, so e
+       reaches 5.1% and the edge DNL 0.36 against 0.15 at most corners. An
+       injector in parallel with cell 0's driver also added its own drive
+       there (DNL 0.22 to 0.37 at zero detuning in a prototype).
+     - A frequency-tracking loop on the starving current nulls e, and the
+       3-bit trim only sets the coarse range. The DNL budget keeps 0.03 for
+       7e, with e below 0.4%. The injector drives cell 0 through an
+       auxiliary stage that every cell has, and the common-mode robustness
+       of the cell is judged under injection.
+     - No check exists yet. The delay cell already has the auxiliary stage
+       in every cell, tied to the ring inputs in the ring (delay cell notes,
+       section Circuit). The row ``edge_dnl`` (all 35 corners, after
+       extraction) is in the specification and stays open until the
+       injection and tracking loop step builds the block. That step also
+       adds the run with the loop held open, whose DNL is compared with 7e
+       from the measured trim error, and the injection runs that the known
+       miss ``coupling-1.3`` in ``tests/misses`` waits for.
+   * - R2
+     - high
+     - With the plan's 2% delay sigma per cell, cell 0's interval collects
+       the errors of the other cells and has a sigma of 5.3% of a step. The
+       worst of 40 samples gave a spur near -18 dBc, which failed the -20 dBc
+       row in most seed sets. Switches of 0.42/0.15 gave 5 to 6% delay sigma
+       on slow ramps in a tt_mm run.
+     - The tracking loop removes the build-up in cell 0. Switches and
+       starving devices are sized for matching, with their capacitance in
+       the current budget. The target is 1.2% per interval (first 0.7%,
+       corrected in R9). Sendel reports the predicted spread of the switches
+       and of the locked ring.
+     - Partly. The 40-sample Monte Carlo of the extracted ring (stretch row
+       ``ring_interval_dnl_mismatch`` and ``benches/interval_study.tcl``)
+       gives 1.06% per interval against 1.12% from the hand calculation in
+       the delay cell notes. The rows ``edge_dnl_mismatch`` and
+       ``reference_spur_mismatch`` (40 samples at tt) are in the
+       specification and stay open until the injection and tracking loop
+       step writes the mismatch bench. ``make mc`` (500 samples) does not
+       exist yet and needs the same bench. The kit's mismatch is measured
+       by ``sendel tables`` (``build/tables/mismatch.tsv``, see the Sendel
+       tables notes), and the predicted spread that uses it comes with the
+       Sendel sizing step.
+   * - R3
+     - high
+     - A single-ended gate on a slow starved ramp switches at its own
+       threshold, which sat 140 mV low at sf, -40 C and 152 mV high at fs,
+       125 C, 1.71 V. On a 0.57 V/ns ramp the intervals then alternate by
+       2 dV / slope, a DNL of 0.34 at fs from the combiner alone.
+     - Each phase pair is squared by a regenerative differential-to-CMOS
+       stage that switches at the crossing of true and complement. The eight
+       stages carry equal loads and feed a balanced combiner.
+     - No check exists yet. The row ``edge_dnl`` runs at the twelve sf and
+       fs corners of the specification and stays open until the block is
+       built. The combiner bench, driven by ideal phases over the corners,
+       comes with the combiner step.
+   * - R4
+     - high
+     - At tt with the reference at 39.77 MHz and a lock range of +/-0.97%,
+       the ring slips once every 411 cycles (2400 ppm mean error). It still
+       stays within 0.1% for about 260 cycles, so a 57-cycle run passes. The
+       lock time also grows without bound as the enable phase nears the
+       unstable point.
+     - A phase drift row (at most 10 ps over reference cycles 41 to 56) was
+       added at every corner and at both ends of the lock range, and the lock
+       time is judged at eight enable phases at tt.
+     - No check exists yet. The rows ``phase_drift``, ``lock_range_drift``
+       and ``lock_cycles_enable_phase`` are in the specification and stay
+       open until the injection and tracking loop step writes the lock
+       bench. That step also adds the synthetic slipping waveform that the
+       drift figure must fail in the measurement tests.
+   * - R5
+     - high
+     - The ring alone spread 1.86:1 over the corners, which left 1.075 for
+       the bias inside a 2.0:1 trim. A current set by an xhigh_po resistor
+       moves 1.35:1 between resistor corners (1.83:1 for a constant-gm
+       reference), and neither CI nor Sendel saw resistor corners.
+     - Sendel sizes the coarse ratio from the product of the ring and bias
+       spreads (at least 2.6:1 for a resistor-set bias), with steps of equal
+       ratio. The four passive crossings (ss at -40 C and ff at 125 C, both
+       at 1.71 V, passives high and low) were added to the corners. The lock
+       bench prints the free-running error of the chosen code.
+     - Partly. The four crossing corners are in
+       ``signoff/multiplier.limits.toml``, and ``ring_starts`` and
+       ``ring_interval_dnl`` run the extracted ring at them in CI. The ring
+       benches use ideal bias currents, so the bias spread is not seen yet.
+       The trim sweep bench is open on ``signoff/pending`` and comes with the
+       bias and trim step. Sendel's range report comes with the Sendel sizing
+       step.
+   * - R6
+     - high
+     - The wide lock-range stretch row alone ran 62 times and the fault
+       entries reran whole rows, so CI held about 136 runs besides the faults,
+       against 73 in the budget. A 57-cycle run on three times the
+       prototype's devices costs nearer 35 to 40 s than 25 s, which put CI
+       past 60 minutes on two cores.
+     - The coarse code comes from one short free-running run. The mismatch
+       rows use a shorter steady-state bench, the fixed-trim row a short
+       fixed-code run, and the fault entries target the two-run duty rows.
+       The CI budget table counts every row.
+     - Partly. ``reports/ci_budget.md`` holds the measured stage times of
+       this landing and the timed 57-cycle run of the extracted ring (``make
+       time-ring``). The lock, mismatch and fixed-trim benches are not
+       written yet. The injection and tracking loop step writes the lock and
+       mismatch benches and must time them there. The planted fault on the
+       duty rows stays open on ``signoff/pending`` until the part that it
+       tests is built.
+   * - R7
+     - medium
+     - When both reference edges are injected, each pins one half period, so
+       a 51/49 reference moves edges 8 to 15 by 254 ps (DNL 0.16, spur
+       -15.7 dBc). Reference oscillators are commonly specified at 45 to 55%,
+       and the bench had used an ideal 50%.
+     - The injector takes its timing from the rising edge of ``ref`` only,
+       and the ring retimes the second half period. The duty range of 45 to
+       55% is part of the specification.
+     - No check exists yet. The rows ``edge_dnl_duty`` and
+       ``reference_spur_duty`` (45% and 55% at tt) are in the specification
+       and stay open until the injection and tracking loop step builds the
+       reference input stage and the lock bench.
+   * - R8
+     - medium
+     - The current budget left out the complements in the XOR tree, the
+       crowbar current of gates on 3 ns ramps, the output taper and the
+       larger matched switches. With them the estimate came to about 130 uA
+       at tt, inside the 150 uA row but well past the 80 uA stretch row.
+     - The budget was redone with those terms, and each part's current is
+       measured on its first schematic. The 80 uA stretch row is expected
+       out of reach. If three recorded attempts confirm that, it stays listed
+       as unmet with its best figure.
+     - Partly. The ring's share is checked by ``ring_current_budget`` (at
+       most 42 uA at tt). The row ``supply_current`` (at most 150 uA at tt)
+       is in the specification and stays open until the block is built. The
+       per-part table ``reports/current_budget.md`` does not exist yet and
+       comes with the combiner step.
    * - R9
      - high
      - The first extracted ring drew 84.8 uA at 36.7 MHz with about 61 fF on
@@ -62,3 +202,101 @@ first round are not entered here yet; the Sendel tables step enters them.
        generator with its start-up path, and the injection and tracking
        loop step's ``lock_cycles`` row, run from a cold enable with the bias
        fully off, covers it.
+   * - R12
+     - medium
+     - About 3 fF on each XOR and squared output and 10 fF on the output
+       route add about 19 uA outside the ring, 169 uA in all. The budget had
+       no margin, although the 150 uA row is judged after extraction.
+     - The budget gained a 10 uA line for wiring outside the ring and keeps
+       8 uA of margin (142 uA in all). Each part is measured again after
+       layout, and the combiner is chosen with its wiring estimated.
+     - No check exists yet. ``reports/current_budget.md`` and the project
+       row ``combiner_current`` come with the combiner step. The row
+       ``supply_current`` is judged on the extracted block and stays open
+       until the block is built.
+   * - R13
+     - medium
+     - If the rise and fall delays of the squaring path differ by the whole
+       0.03 DNL share (48 ps), edges 0 to 7 move against edges 8 to 15. That
+       alone gives -30.4 dBc on every sample, and -21.4 dBc at the worst of
+       500 runs with 1.2% of mismatch.
+     - The asymmetry is held to 24 ps at every corner (-23.0 dBc at the
+       worst of 500), or cancelled by starting every output edge from a
+       rising edge of a squared signal.
+     - No check exists yet. The combiner bench's asymmetry figure comes with
+       the combiner step. The rows ``reference_spur`` and
+       ``reference_spur_mismatch`` are in the specification and stay open
+       until the block is built.
+
+Second review of the plan
+-------------------------
+
+A second review read the plan without running anything and worked the three
+cases below. They are not rated for severity. Each row gives what the
+design or the plan does about the case, and the check that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 34
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - not rated
+     - In the plan, ``enable`` low forced cell 0 and turned the bias off, so
+       cells 1 to 7 sat inside the starved rails with only leakage to drive
+       them. If ``enable`` falls with the edge between cells 3 and 4, those
+       cells freeze and forcing cell 0 adds two edges, so the ring restarts
+       with three. After a long off time, leakage can also bring both halves
+       of a cell to one level, which starts the latched state.
+     - None needed here. Every delay cell has a clamp on each output
+       (``Mclamp_p`` and ``Mclamp_n`` in ``xschem/delay_cell.sch``), and
+       every cell in ``xschem/ring.sch`` takes ``enable`` and ``enable_b``.
+       With ``enable`` low every cell holds outp low and outn high. The
+       twisted links make that state consistent everywhere except at cell 0,
+       so one edge leaves cell 0 (delay cell notes, sections Circuit and Ring
+       and enable).
+     - ``ring_starts`` (all 35 corners, extracted) starts the ring from the
+       clamped state. ``ring_restarts`` (``benches/ring_restart.sp``, tt)
+       stops the extracted ring at four phases of its period (0, 0.25, 0.5
+       and 0.75), holds ``enable`` low with the bias pulled off for 40 ns and
+       enables it again. Both rows are in ``signoff/multiplier.toml`` and
+       pass. The bench holds the ring off for 40 ns only. A longer off time
+       cannot change the clamped outputs, because the clamps are driven
+       devices on the rails and do not rely on leakage.
+   * - S2
+     - not rated
+     - The plan holds the tracking loop while ``inject`` is low, so the loop
+       capacitor keeps its last voltage. A recalibration after a temperature
+       change then reads the frequency with the old fine correction still
+       applied. With the fine bias at +7%, for example, the ring reads -6%
+       and the present code is kept, although its true error is about -13%.
+       The loop then saturates and the edge DNL goes far past 0.15. The lock
+       bench calibrates only before its first lock, so no row sees this.
+     - With ``inject`` low the fine-bias node is driven to a defined
+       mid-range level instead of being held. This is the rule for the
+       injection and tracking loop step, and its lock bench adds a
+       recalibration after a lock near the end of the fine range.
+     - No check exists yet. The tracking loop and the lock bench are not
+       built. The injection and tracking loop step builds them and adds the
+       recalibration run.
+   * - S3
+     - not rated
+     - The planned lock deck first runs the ring free (``enable`` high, bias
+       on) and counts lock cycles later in the same transient. The bias then
+       starts from its operating point and the loop capacitor from its
+       free-running voltage. In use the block can be off for milliseconds,
+       so the bias starts from off and the capacitor may have leaked to a
+       rail. That roughly doubles the error that the loop must remove within
+       40 cycles (1.016 us), and the row passes on a warm restart.
+     - Lock is measured in a run that starts with ``enable`` low, the bias
+       fully off and the loop capacitor at each level that long leakage
+       allows. The coarse code comes from a separate free-running run. This
+       is the same rule as the cold-enable lock of R11.
+     - No check exists yet. The row ``lock_cycles`` is in the specification
+       and stays open until the injection and tracking loop step writes the
+       lock bench with these runs. The extra runs must be counted in
+       ``reports/ci_budget.md`` (R10).

@@ -2,16 +2,16 @@
 
 Sendel sizes current-starved delay lines on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8). It is proved on two blocks that share one delay cell: an edge-combining injection-locked frequency multiplier that turns a 39.375 MHz reference into the 315 MHz carrier of an OOK transmitter, and, for the next release, a ring-oscillator temperature and process sensor.
 
-This release holds the shared delay cell and the eight-cell ring, each drawn in xschem and laid out by Magic Tcl generators, with a start-up bench judged after extraction. The multiplier top, the Sendel program and the sensor are not built yet, and every row they owe stands in signoff/pending.
+This release holds the shared delay cell and the eight-cell ring, each drawn in xschem and laid out by Magic Tcl generators, with a start-up bench judged after extraction, and the first step of the Sendel program, which builds per-corner device tables and the kit's mismatch from ngspice. Sendel's sizing step, the multiplier top and the sensor are not built yet, and every row they owe stands in signoff/pending.
 
 ## On a fresh machine
 
 ```
-make        # every netlist and layout, built from source under build/
+make        # every netlist, layout and Sendel table, built from source under build/
 make test   # unit tests, design tests and the whole sign-off run; the last line is "N passed, N failed"
 ```
 
-The project needs these tools on the PATH: `signoff`, ngspice, xschem, magic, netgen, klayout and tclsh with tcllib. `PDK_ROOT` must point at an open_pdks tree with sky130A. `.ci/run` installs the Debian packages that are missing and stops with a clear message when a tool is still absent.
+The project needs these tools on the PATH: `signoff`, ngspice, xschem, magic, netgen, klayout and tclsh with tcllib (csv, cmdline and tcltest). `PDK_ROOT` must point at an open_pdks tree with sky130A. `.ci/run` installs the Debian packages that are missing and stops with a clear message when a tool is still absent.
 
 ## Sign-off
 
@@ -23,6 +23,8 @@ The project needs these tools on the PATH: `signoff`, ngspice, xschem, magic, ne
 
 | folder | holds |
 |---|---|
+| `sendel/` | the Sendel Tcl package (tables, table reader, corner reduction, mismatch fit) |
+| `bin/` | the `sendel` command |
 | `xschem/` | schematics and symbols of the delay cell and the ring |
 | `layout/` | Magic Tcl generators that read the sizes from the netlists |
 | `benches/` | signoff decks and their measurement scripts |
@@ -37,7 +39,8 @@ The project needs these tools on the PATH: `signoff`, ngspice, xschem, magic, ne
 |---|---|
 | `make netlists` | xschem netlists under build/netlists |
 | `make layouts` | GDS of both cells under build/layout |
+| `make tables` | Sendel's 30 device tables and the mismatch tables under build/tables |
 | `make signoff` | the sign-off run alone |
-| `make unit` | the measurement tests alone, in seconds |
+| `make unit` | the measurement and table reader tests alone, in seconds |
 | `make time-ring` | one 57-reference-cycle transient of the extracted ring, for the CI budget |
 | `make clean` | removes build/ |

@@ -34,6 +34,10 @@ The 40 mismatch samples of the stretch row `ring_interval_dnl_mismatch` are abou
 
 The extracted ring has 226 transistors and about 600 capacitors. The first extracted ring needed 54 s of analysis for the same 57 cycles (62 s in all), with 907 capacitors and the default solver. KLU alone saved 10 to 20% of the analysis on the new ring, with the same edges (delay cell notes, Benches); the same 1468 ns run took 43.0 s of analysis with the default solver and 38.0 s with KLU when both ran side by side.
 
+## Sendel tables
+
+`make tables` runs 32 ngspice processes, one thread each and side by side on the available cores: 30 DC sweeps and two single-device Monte Carlo runs. On a clean build at the working tree of this landing, held to two cores (`rm -rf build/tables && taskset -c 0,1 bash -c 'time make tables'`), it took 122 s of wall time and 3 min 49 s of CPU (3 min 41 s user, 9 s system), against the plan's line of 5 CPU minutes for the tables. A sweep costs about 6 s, nearly all of it loading the library. The Monte Carlo runs cost 26 s (nfet) and 37 s (pfet) of CPU, each with 900 device instances, and start first so that they do not finish last.
+
 ## What this means for the lock bench
 
 A 57-cycle run of the ring alone now costs 42 s, against 35 s for the whole lock run in the plan. The block adds the reference stage, the tracking loop, eight squaring stages, the combiner and the output buffer, about twice the ring's devices again, and its fast edges will need smaller steps than the ring's slow ramps. At the ring's cost per device a lock run would take about 90 to 120 s, so the lock bench must still be restructured before it enters CI, as the plan requires above 60 s a run. The levers left are a shorter run that starts from a settled state, and a larger step where the four-times-finer check allows it. At a 200 ps step the ring's frequency moves by 760 ppm against a 25 ps run, which leaves little room under the 1000 ppm row, so the step is the weaker lever for the frequency rows.
