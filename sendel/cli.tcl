@@ -8,7 +8,7 @@ namespace eval sendel::cli {
       -out FOLDER                where the tables go (build/tables)
       -jobs N                    ngspice runs side by side (the machine's cores)
       -samples N                 Monte Carlo samples a device size (300)
-  sendel corners DEVICE QUANTITY L VGS [options]
+  sendel corners [options] DEVICE QUANTITY L VGS
                                one quantity at one bias at every corner and
                                temperature, with the slowest and fastest
       -tables FOLDER             where the tables are (build/tables)
@@ -68,7 +68,7 @@ proc sendel::cli::tables {arguments} {
 proc sendel::cli::corners {arguments} {
     lassign [options $arguments {{tables.arg build/tables} {sense.arg {}}}] values rest
     if {[llength $rest] != 4} {
-        error "sendel: corners takes DEVICE QUANTITY L VGS"
+        error "sendel: corners takes its options, then DEVICE QUANTITY L VGS"
     }
     lassign $rest device quantity length vgs
     set sense [dict get $values sense]

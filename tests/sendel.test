@@ -31,7 +31,7 @@ proc run_sendel {args} {
 test sendel-1.1 {a table gives its lengths and the line that says what generated it} -body {
     set table [fixture nfet_01v8_ss_27.tsv]
     list [dict get $table lengths] [dict get $table source]
-} -result {{0.5 1} {# test table written by hand for the reader's tests, not from a simulation}}
+} -result {{0.5 1} {# reader test table; its numbers are test values, not from a simulation}}
 
 test sendel-1.2 {a point on the grid is read as it stands} -body {
     set table [fixture nfet_01v8_ss_27.tsv]
@@ -104,7 +104,7 @@ test sendel-3.7 {an unknown quantity fails} -body {
 
 test sendel-3.8 {the kit nokit fails} -body {
     run_sendel tables -kit nokit -out [file join $::scratch nokit_tables]
-} -result {1 {sendel: no kit nokit under PDK_ROOT (/opt/pdk)}}
+} -match glob -result {1 {sendel: no kit nokit under PDK_ROOT (*)}}
 
 test sendel-3.9 {a kit without PDK_ROOT fails} -setup {
     set saved $env(PDK_ROOT)

@@ -141,4 +141,16 @@ test sendel_tables-2.2 {the slow corner of nfet current is a slow-NMOS corner, c
     sendel::corners::reduce $values low
 } -result {slowest {fs -40} fastest {sf 125}}
 
+test sendel_tables-2.3 {the corners command marks the slowest and fastest corner} -body {
+    set output [exec [info nameofexecutable] [file join $root bin sendel] corners \
+                    -tables $tables nfet_01v8 id_w 1.75 0.8]
+    list [llength [split [string trim $output] \n]] \
+        [regexp -all -inline -line {^(\S+)\s+(\S+) C .*(slowest|fastest)$} $output]
+} -result {16 {{sf     125 C  5.36395      fastest} sf 125 fastest {fs     -40 C  1.80693      slowest} fs -40 slowest}}
+
+test sendel_tables-2.4 {the corners command wants a sense for gds_id} -body {
+    list [catch {exec [info nameofexecutable] [file join $root bin sendel] corners \
+                     -tables $tables pfet_01v8 gds_id 1 1.2} message] $message
+} -result {1 {sendel: gds_id has no slow end of its own; give the sense (low or high)}}
+
 cleanupTests

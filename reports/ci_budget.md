@@ -1,27 +1,27 @@
 # CI budget
 
-The plan's budget allows at most 35 s of CPU for a 57-reference-cycle lock run, 60 s at the very most in CI, and a whole CI run of 60 minutes on 2 cores. This report holds the measured times of the landing with the dense delay cell and ring.
+The plan's budget allows at most 35 s of CPU for a 57-reference-cycle lock run, 60 s at the very most in CI, and a whole CI run of 60 minutes on 2 cores. This report holds the measured times of the latest landing, with the Sendel tables.
 
 ## CI run of this landing
 
-Measured on a clean clone of commit 179fae6 with an empty HOME and the run held to two cores:
+Measured on a clean clone of commit 0b81928 (the Sendel tables landing) with an empty HOME and the run held to two cores:
 
 ```
 git clone <main> ci && cd ci && HOME=$(mktemp -d) taskset -c 0,1 bash -c 'time bash .ci/run'
 ```
 
-It ended with `99 passed, 0 failed` and `SIGNOFF OPEN`, in 9 min 50 s of wall time and 18 min 5 s of user CPU. The stage times come from the file times of the run and from the signoff output.
+It ended with `146 passed, 0 failed` and `SIGNOFF OPEN`, in 10 min 38 s of wall time and 19 min 15 s of user CPU. The stage times come from the file times of the run and from the signoff output.
 
 | stage | wall time on 2 cores |
 |---|---|
-| netlists and layouts (`make all`) | 5 s |
-| coupling tests, three schematic ring runs in a row | 35 s |
-| measurement and generator tests | a few seconds |
-| signoff drc, lvs and pex of both cells | 11 s (7, 2 and 2 s) |
-| signoff spec: ring bench at 35 corners and 40 mismatch samples, restart bench at 4 stop phases, wiring sum | 531 s |
-| total | 9 min 50 s |
+| netlists and layouts | 3 s |
+| Sendel tables (`make tables`), 32 ngspice runs | 120 s |
+| coupling tests, Sendel's second simulation and the measurement tests | about 50 s |
+| signoff drc, lvs and pex of both cells | 12 s (8, 2 and 2 s) |
+| signoff spec: ring bench at 35 corners and 40 mismatch samples, restart bench at 4 stop phases, wiring sum | 452 s |
+| total | 10 min 38 s |
 
-The 40 mismatch samples of the stretch row `ring_interval_dnl_mismatch` are about half of the spec stage. The previous landing, without them, took 7 min 42 s.
+The landing before this one (commit 179fae6, without the tables) took 9 min 50 s. The tables add two minutes, close to their share in the plan.
 
 ## Timing of one run
 
@@ -36,7 +36,7 @@ The extracted ring has 226 transistors and about 600 capacitors. The first extra
 
 ## Sendel tables
 
-`make tables` runs 32 ngspice processes, one thread each and side by side on the available cores: 30 DC sweeps and two single-device Monte Carlo runs. On a clean build at the working tree of this landing, held to two cores (`rm -rf build/tables && taskset -c 0,1 bash -c 'time make tables'`), it took 122 s of wall time and 3 min 49 s of CPU (3 min 41 s user, 9 s system), against the plan's line of 5 CPU minutes for the tables. A sweep costs about 6 s, nearly all of it loading the library. The Monte Carlo runs cost 26 s (nfet) and 37 s (pfet) of CPU, each with 900 device instances, and start first so that they do not finish last.
+`make tables` runs 32 ngspice processes, one thread each and side by side on the available cores: 30 DC sweeps and two single-device Monte Carlo runs. On a clean build held to two cores (`rm -rf build/tables && taskset -c 0,1 bash -c 'time make tables'`, on the sources of commit 0b81928), it took 122 s of wall time and 3 min 49 s of CPU (3 min 41 s user, 9 s system), against the plan's line of 5 CPU minutes for the tables. In the CI run above the same target took 120 s. A sweep costs about 6 s, nearly all of it loading the library. The Monte Carlo runs cost 26 s (nfet) and 37 s (pfet) of CPU, each with 900 device instances, and start first so that they do not finish last.
 
 ## What this means for the lock bench
 

@@ -27,11 +27,11 @@ Look-ups are linear in VGS along a sweep and linear in 1/L between two tabulated
 
 The corner reduction reads one quantity at one bias from the tables of every corner and temperature and names the slowest and fastest. For a current the lowest value is the slow corner, and for a threshold or a capacitance the highest. gds_id has no slow end of its own, so the caller must give one.
 
-Note that in this kit the section named fs holds the slow NMOS and the fast PMOS, and sf the fast NMOS and the slow PMOS (the fs parameters raise the nfet's threshold by 27 mV and cut its mobility by 5%). The tables show it plainly. At L = 1.75 um, 27 C, the nfet carries 2.54 uA/um at fs and 4.55 uA/um at sf for VGS = 0.8 V, and the pfet 1.74 uA/um at fs and 0.84 uA/um at sf for VGS = 1.2 V. Over all 15 tables the nfet current at that bias runs from 1.81 uA/um (fs, -40 C) to 5.36 uA/um (sf, 125 C), and the pfet current at 1.2 V from 0.28 uA/um (sf, -40 C) to 3.04 uA/um (fs, 125 C). These come from `bin/sendel corners nfet_01v8 id_w 1.75 0.8` and `bin/sendel corners pfet_01v8 id_w 1.75 1.2`.
+Note that in this kit the section named fs holds the slow NMOS and the fast PMOS, and sf the fast NMOS and the slow PMOS (the fs parameters raise the nfet's threshold by 27 mV and cut its mobility by 5%). The tables show it plainly. At L = 1.75 um, 27 C, the nfet carries 2.54 uA/um at fs and 4.55 uA/um at sf for VGS = 0.8 V, and the pfet 1.74 uA/um at fs and 0.84 uA/um at sf for VGS = 1.2 V. Over all 15 tables the nfet current at that bias runs from 1.81 uA/um (fs, -40 C) to 5.36 uA/um (sf, 125 C), and the pfet current at 1.2 V from 0.28 uA/um (sf, -40 C) to 3.04 uA/um (fs, 125 C). These come from `bin/sendel corners nfet_01v8 id_w 1.75 0.8` and `bin/sendel corners pfet_01v8 id_w 1.75 1.2` on the tables of commit 0b81928.
 
 ## Second simulation
 
-tests/sendel_tables.test runs each device at L = 1 um, tt, 27 C once more, apart from the tables, and compares. ID/W is the drain source's current at an operating point, gm/ID a central difference of it over +/-5 mV, Cgg/W the gate's AC current at 1 MHz and Cdd/W the drain's. On the tables of this landing:
+tests/sendel_tables.test runs each device at L = 1 um, tt, 27 C once more, apart from the tables, and compares. ID/W is the drain source's current at an operating point, gm/ID a central difference of it over +/-5 mV, Cgg/W the gate's AC current at 1 MHz and Cdd/W the drain's. On the tables that `make tables` built from commit 0b81928:
 
 | device, VGS | quantity | direct run | table |
 |---|---|---|---|
@@ -52,6 +52,8 @@ The kit draws a random threshold shift for every device instance in its tt_mm se
 
 The threshold is the model's own. The current factor of a sample follows from its current and threshold against the mean device, dbeta/beta = dI/I + gm/ID dVth. build/tables/mismatch.tsv holds the sigma of one device at each size, and build/tables/pelgrom.tsv the least-squares Pelgrom fit through the origin, with the ratio of sigmas between each pair of sizes against the ratio that 1/sqrt(W L) predicts.
 
+The figures below are those of mismatch.tsv as `make tables` wrote it from commit 0b81928 (the same seed gives the same figures on every run).
+
 | device | W/L (um) | sigma Vth, Monte Carlo | sigma Vth, kit formula | sigma beta |
 |---|---|---|---|---|
 | nfet_01v8 | 0.84/0.3 | 12.04 mV | 12.37 mV | 0.14% |
@@ -69,4 +71,4 @@ The kit varies the threshold only (its mobility term is commented out), so the c
 
 ## Run time
 
-On two cores (`taskset -c 0,1 bash -c 'time make tables'`) the 32 runs took 122 s of wall time and 3 min 49 s of CPU (3 min 41 s user). A table run costs about 6 s, nearly all of it loading the library, and the two Monte Carlo runs 26 s (nfet) and 37 s (pfet), so they start first. The plan's line for the tables is 5 CPU minutes.
+On two cores (`taskset -c 0,1 bash -c 'time make tables'`, sources of commit 0b81928) the 32 runs took 122 s of wall time and 3 min 49 s of CPU (3 min 41 s user). A table run costs about 6 s, nearly all of it loading the library, and the two Monte Carlo runs 26 s (nfet) and 37 s (pfet), so they start first. The plan's line for the tables is 5 CPU minutes.
