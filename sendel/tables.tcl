@@ -67,6 +67,20 @@ proc sendel::tables::rows {folder device} {
         error "sendel: $path holds [llength $points] points, the sweep has $expected"
     }
 
+    set sweep {}
+    foreach line $points {
+        set numbers [regexp -all -inline {\S+} $line]
+        if {[llength $numbers] != [llength $header]} {
+            error "sendel: $path has a line of [llength $numbers] numbers, its header has [llength $header]"
+        }
+        foreach number $numbers {
+            if {![string is double -strict $number]} {
+                error "sendel: $path holds '$number', not a number"
+            }
+        }
+        lappend sweep $numbers
+    }
+
     set rows {}
     set index 0
     foreach length $lengths {
@@ -78,16 +92,7 @@ proc sendel::tables::rows {folder device} {
             }
             dict set column $parameter $position
         }
-        foreach line $points {
-            set numbers [regexp -all -inline {\S+} $line]
-            if {[llength $numbers] != [llength $header]} {
-                error "sendel: $path has a line of [llength $numbers] numbers, its header has [llength $header]"
-            }
-            foreach number $numbers {
-                if {![string is double -strict $number]} {
-                    error "sendel: $path holds '$number', not a number"
-                }
-            }
+        foreach numbers $sweep {
             set value {}
             dict for {parameter position} $column {
                 dict set value $parameter [lindex $numbers $position]
