@@ -7,10 +7,12 @@ XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlists
 NETLISTS = build/netlists/delay_cell.spice build/netlists/ring.spice build/netlists/bench_bias.spice
 LAYOUTS = build/layout/delay_cell.gds build/layout/ring.gds
 TABLES = build/tables/pelgrom.tsv
+TABLE_SOURCES = bin/sendel sendel/kit.tcl sendel/pool.tcl sendel/tables.tcl sendel/mismatch.tcl sendel/cli.tcl
+SIZES = build/sizes/ring.sizes
 
-.PHONY: all netlists layouts tables signoff test unit time-ring clean
+.PHONY: all netlists layouts tables sizes check-prediction signoff test unit time-ring clean
 
-all: netlists layouts tables
+all: tables netlists layouts sizes
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
@@ -22,8 +24,8 @@ build/netlists/%.spice: xschem/%.sch xschem/delay_cell.sch xschem/delay_cell.sym
 	$(XSCHEM) $< > build/netlists/$*.xschem.txt 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "xschem wrote no netlist for $*"; rm -f $@; exit 1; }
 
-build/netlists/bench_bias.spice: benches/bench_bias.tcl layout/rules.tcl build/netlists/delay_cell.spice
-	tclsh benches/bench_bias.tcl build/netlists/delay_cell.spice > $@
+build/netlists/bench_bias.spice: benches/bench_bias.tcl layout/rules.tcl build/netlists/delay_cell.spice $(SIZES)
+	tclsh benches/bench_bias.tcl build/netlists/delay_cell.spice $(SIZES) > $@
 
 build/layout/delay_cell.gds: layout/delay_cell.tcl layout/rules.tcl build/netlists/delay_cell.spice
 	@mkdir -p build/layout
@@ -40,14 +42,24 @@ build/layout/ring.gds: layout/ring.tcl layout/delay_cell.tcl layout/rules.tcl bu
 # device tables of every corner and temperature, and the kit's mismatch
 tables: $(TABLES)
 
-$(TABLES): bin/sendel $(wildcard sendel/*.tcl)
+$(TABLES): $(TABLE_SOURCES)
 	bin/sendel tables
+
+# the delay cell's sizes for the ring's plan, with the predicted figures
+sizes: $(SIZES)
+
+$(SIZES): plans/ring.tcl bin/sendel $(wildcard sendel/*.tcl) $(TABLES)
+	bin/sendel size plans/ring.tcl
+
+# the ring schematic at tt, ss and ff against Sendel's prediction
+check-prediction: $(SIZES) build/netlists/ring.spice
+	bin/sendel check $(SIZES)
 
 signoff: all
 	signoff run signoff/multiplier.toml
 
 unit:
-	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test bench_bias.test sendel.test
+	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test bench_bias.test sendel.test sendel_size.test sendel_apply.test
 
 # every test file, the whole signoff run among them; the last line counts them
 test: all

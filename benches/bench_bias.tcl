@@ -1,6 +1,9 @@
 #!/usr/bin/env tclsh
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] layout rules.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout rules.tcl]
+lappend auto_path $root
+package require sendel
 
 proc diode {name model node rail w l} {
     set area [expr {$w * 0.29}]
@@ -10,12 +13,15 @@ proc diode {name model node rail w l} {
 }
 
 proc main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh benches/bench_bias.tcl DELAY_CELL_NETLIST"
+    if {[llength $arguments] != 2} {
+        error "usage: tclsh benches/bench_bias.tcl DELAY_CELL_NETLIST SIZES"
     }
-    set path [lindex $arguments 0]
+    lassign $arguments path sizesPath
     lassign [netlist::read $path delay_cell] ports devices
-    set lines [list "* bench bias branches, written by benches/bench_bias.tcl from $path"]
+    set current [dict get [sendel::check::read_sizes $sizesPath] bias current_ua]
+    set lines [list "* bench bias branches, written by benches/bench_bias.tcl from $path and $sizesPath"]
+    # the benches bias the ring at the main starving current that Sendel sized
+    lappend lines ".param ibias=[format %.4f $current]u"
     lappend lines ".subckt bench_bias vddb vss vbp vbn"
     foreach {device name node rail} {mainp_ns bn vbn vss mainp_ps bp vbp vddb} {
         if {![dict exists $devices $device]} {

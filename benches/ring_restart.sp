@@ -1,5 +1,4 @@
 * ring stopped mid-flight by enable and started again
-.param ibias=11.2u
 .param phase={stop_phase}
 .param toff={20n + (4 + phase) * 25.4n}
 .param ton={toff + 40n}

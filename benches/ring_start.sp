@@ -1,5 +1,4 @@
 * ring start-up from enable, free running
-.param ibias=11.2u
 
 * BIAS
 vbias vddb 0 {vdd}

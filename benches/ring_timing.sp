@@ -7,8 +7,8 @@
 
 * BIAS
 vbias vddb 0 1.8
-ibn vddb vbn 11.2u
-ibp vbp 0 11.2u
+ibn vddb vbn {ibias}
+ibp vbp 0 {ibias}
 xbias vddb 0 vbp vbn bench_bias
 
 * RING

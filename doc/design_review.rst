@@ -52,17 +52,19 @@ that a second review found by reading the plan.
        the current budget. The target is 1.2% per interval (first 0.7%,
        corrected in R9). Sendel reports the predicted spread of the switches
        and of the locked ring.
-     - Partly. The 40-sample Monte Carlo of the extracted ring (stretch row
-       ``ring_interval_dnl_mismatch`` and ``benches/interval_study.tcl``)
-       gives 1.06% per interval against 1.12% from the hand calculation in
-       the delay cell notes. The rows ``edge_dnl_mismatch`` and
+     - Partly. ``sendel size`` sizes the switches and starving devices of
+       the delay cell for 1.2% per interval and reports the spread of one
+       interval and of the locked ring with and without the tracking loop
+       (Sendel sizing notes). The 40-sample Monte Carlo of the extracted
+       ring (stretch row ``ring_interval_dnl_mismatch`` and
+       ``benches/interval_study.tcl``) gives 1.29% per interval against
+       Sendel's 1.20% (``reports/prediction.md``), so the sized ring misses
+       the target by about 7% and the spread model is optimistic by about
+       as much. The rows ``edge_dnl_mismatch`` and
        ``reference_spur_mismatch`` (40 samples at tt) are in the
        specification and stay open until the injection and tracking loop
        step writes the mismatch bench. ``make mc`` (500 samples) does not
-       exist yet and needs the same bench. The kit's mismatch is measured
-       by ``sendel tables`` (``build/tables/mismatch.tsv``, see the Sendel
-       tables notes), and the predicted spread that uses it comes with the
-       Sendel sizing step.
+       exist yet and needs the same bench.
    * - R3
      - high
      - A single-ended gate on a slow starved ramp switches at its own
@@ -107,8 +109,11 @@ that a second review found by reading the plan.
        ``ring_interval_dnl`` run the extracted ring at them in CI. The ring
        benches use ideal bias currents, so the bias spread is not seen yet.
        The trim sweep bench is open on ``signoff/pending`` and comes with the
-       bias and trim step. Sendel's range report comes with the Sendel sizing
-       step.
+       bias and trim step. ``sendel size`` reports the coarse range from the
+       ring's spread at a fixed current (1.044:1 from the node capacitance)
+       times the plan's bias spread of 1.35:1 with one step of overlap,
+       never below 2.6:1, in eight codes of equal ratio. The comparison of
+       that range with the trim sweep waits for the sweep.
    * - R6
      - high
      - The wide lock-range stretch row alone ran 62 times and the fault

@@ -215,7 +215,9 @@ proc draw::tap_row {tap contact x1 x2 y} {
     rect $tap $x1 [expr {$y - [rules::get tap_height] / 2.0}] $x2 [expr {$y + [rules::get tap_height] / 2.0}]
     set room [expr {$x2 - $x1 - 2 * [rules::get tap_surround]}]
     set count [expr {int(($room - $size) / $pitch + 1e-6) + 1}]
-    set first [expr {($x1 + $x2) / 2.0 - ($count - 1) * $pitch / 2.0}]
+    # the first is snapped once, so that every pitch stays whole when the
+    # row's centre falls between grid points
+    set first [rules::snap [expr {($x1 + $x2) / 2.0 - ($count - 1) * $pitch / 2.0}]]
     for {set i 0} {$i < $count} {incr i} {
         square $contact [rules::snap [expr {$first + $i * $pitch}]] $y $size
     }
@@ -224,7 +226,7 @@ proc draw::tap_row {tap contact x1 x2 y} {
     # half a spacing from each end, so that rows meeting end to end keep it
     set room [expr {$x2 - $x1 - [rules::get mcon_space]}]
     set count [expr {int(($room - $size) / $mpitch + 1e-6) + 1}]
-    set first [expr {($x1 + $x2) / 2.0 - ($count - 1) * $mpitch / 2.0}]
+    set first [rules::snap [expr {($x1 + $x2) / 2.0 - ($count - 1) * $mpitch / 2.0}]]
     for {set i 0} {$i < $count} {incr i} {
         square mcon [rules::snap [expr {$first + $i * $mpitch}]] $y $size
     }

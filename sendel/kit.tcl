@@ -7,6 +7,15 @@ namespace eval sendel::kit {
         pfet_01v8 {model sky130_fd_pr__pfet_01v8 sign -1}
     }
 
+    # MISMATCH
+    # The kit scales the threshold mismatch A / sqrt(W L) of the nfet by
+    # (a/L + b)(c/W + d)(e/(W L) + f), W and L in um; the pfet has no such
+    # factor. A itself is measured by the Monte Carlo of sendel tables.
+    variable size_factors {
+        nfet_01v8 {0.064 0.992 0.245 0.965 0.056 0.999}
+        pfet_01v8 {0 1 0 1 0 1}
+    }
+
     # CORNERS
     variable corners {tt ss ff sf fs}
     variable temperatures {-40 27 125}
@@ -66,4 +75,23 @@ proc sendel::kit::junctions {width} {
     set area [expr {$width * 0.29}]
     set perimeter [expr {2.0 * ($width + 0.29)}]
     format "ad=%.6g as=%.6g pd=%.6g ps=%.6g" $area $area $perimeter $perimeter
+}
+
+# the kit's factor on the threshold mismatch of one device size
+proc sendel::kit::size_factor {name width length} {
+    variable size_factors
+    device $name
+    lassign [dict get $size_factors $name] a b c d e f
+    expr {($a / $length + $b) * ($c / $width + $d) * ($e / ($width * $length) + $f)}
+}
+
+# the whole text of a file, or the message when it cannot be read
+proc sendel::kit::text {path message} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error $message
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }

@@ -10,7 +10,7 @@ proc ring_bench_on_copy {patch} {
     set copy [file join $root build tests coupling_[file rootname [file tail [expr {$patch eq "" ? "clean" : $patch}]]]]
     file delete -force $copy
     file mkdir $copy
-    foreach folder {xschem benches layout signoff} {
+    foreach folder {xschem benches layout signoff sendel} {
         file copy [file join $root $folder] $copy
     }
     if {$patch ne ""} {
@@ -26,7 +26,9 @@ proc ring_bench_on_copy {patch} {
     }
     set here [pwd]
     cd $copy
-    exec tclsh benches/bench_bias.tcl build/netlists/delay_cell.spice > build/netlists/bench_bias.spice
+    # the bench current of the committed sizes, whatever the patch changes
+    exec tclsh benches/bench_bias.tcl build/netlists/delay_cell.spice [file join $root build sizes ring.sizes] \
+        > build/netlists/bench_bias.spice
     set status [catch {exec signoff sim signoff/multiplier.toml ring --schematic --corner tt --samples 0 2>@1} output]
     cd $here
     if {![regexp -line {^ring tt: .*\mstarts=([01])\M} $output -> starts]} {

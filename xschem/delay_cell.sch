@@ -4,9 +4,16 @@ K {}
 V {}
 S {}
 E {}
+T {main p} -30 -430 0 0 0.3 0.3 {}
+T {main n} 190 -430 0 0 0.3 0.3 {}
+T {aux p} 410 -430 0 0 0.3 0.3 {}
+T {aux n} 630 -430 0 0 0.3 0.3 {}
+T {latch p} 850 -430 0 0 0.3 0.3 {}
+T {latch n} 1070 -430 0 0 0.3 0.3 {}
+T {clamps and dummies} 1290 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=Mmainp_ps
-W=1.68
-L=1.75
+W=5.63
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -23,7 +30,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=mainp_vp}
 C {lab_pin.sym} -20 -360 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -360 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mmainp_pw
-W=0.84
+W=0.63
 L=0.3
 nf=1
 mult=1
@@ -41,7 +48,7 @@ C {lab_pin.sym} 20 -210 0 1 {name=l6 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 -240 0 0 {name=l7 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -240 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=Mmainp_nw
-W=0.84
+W=0.63
 L=0.3
 nf=1
 mult=1
@@ -59,8 +66,8 @@ C {lab_pin.sym} 20 -90 0 1 {name=l10 sig_type=std_logic lab=mainp_vn}
 C {lab_pin.sym} -20 -120 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -120 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mmainp_ns
-W=0.84
-L=1.75
+W=0.93
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -76,10 +83,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=mainp_vn}
 C {lab_pin.sym} 20 30 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {main p} -30 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -360 0 0 {name=Mmainn_ps
-W=1.68
-L=1.75
+W=5.63
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,7 +102,7 @@ C {lab_pin.sym} 240 -330 0 1 {name=l18 sig_type=std_logic lab=mainn_vp}
 C {lab_pin.sym} 200 -360 0 0 {name=l19 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 240 -360 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -240 0 0 {name=Mmainn_pw
-W=0.84
+W=0.63
 L=0.3
 nf=1
 mult=1
@@ -114,7 +120,7 @@ C {lab_pin.sym} 240 -210 0 1 {name=l22 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 -240 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 240 -240 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -120 0 0 {name=Mmainn_nw
-W=0.84
+W=0.63
 L=0.3
 nf=1
 mult=1
@@ -132,8 +138,8 @@ C {lab_pin.sym} 240 -90 0 1 {name=l26 sig_type=std_logic lab=mainn_vn}
 C {lab_pin.sym} 200 -120 0 0 {name=l27 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 240 -120 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=Mmainn_ns
-W=0.84
-L=1.75
+W=0.93
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -149,10 +155,9 @@ C {lab_pin.sym} 240 -30 0 1 {name=l29 sig_type=std_logic lab=mainn_vn}
 C {lab_pin.sym} 240 30 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 0 0 0 {name=l31 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 240 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {main n} 190 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -360 0 0 {name=Mauxp_ps
-W=0.84
-L=1.75
+W=2.82
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -205,8 +210,8 @@ C {lab_pin.sym} 460 -90 0 1 {name=l42 sig_type=std_logic lab=auxp_vn}
 C {lab_pin.sym} 420 -120 0 0 {name=l43 sig_type=std_logic lab=auxp}
 C {lab_pin.sym} 460 -120 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=Mauxp_ns
-W=0.42
-L=1.75
+W=0.47
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -222,10 +227,9 @@ C {lab_pin.sym} 460 -30 0 1 {name=l45 sig_type=std_logic lab=auxp_vn}
 C {lab_pin.sym} 460 30 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l47 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 460 0 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {aux p} 410 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 -360 0 0 {name=Mauxn_ps
-W=0.84
-L=1.75
+W=2.82
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -278,8 +282,8 @@ C {lab_pin.sym} 680 -90 0 1 {name=l58 sig_type=std_logic lab=auxn_vn}
 C {lab_pin.sym} 640 -120 0 0 {name=l59 sig_type=std_logic lab=auxn}
 C {lab_pin.sym} 680 -120 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=Mauxn_ns
-W=0.42
-L=1.75
+W=0.47
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -295,10 +299,9 @@ C {lab_pin.sym} 680 -30 0 1 {name=l61 sig_type=std_logic lab=auxn_vn}
 C {lab_pin.sym} 680 30 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 0 0 0 {name=l63 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 680 0 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {aux n} 630 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -360 0 0 {name=Mlatchp_ps
-W=0.75
-L=1.75
+W=2.54
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -333,7 +336,7 @@ C {lab_pin.sym} 900 -210 0 1 {name=l70 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 860 -240 0 0 {name=l71 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 -240 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -120 0 0 {name=Mlatchp_nw
-W=0.84
+W=0.63
 L=0.3
 nf=1
 mult=1
@@ -352,7 +355,7 @@ C {lab_pin.sym} 860 -120 0 0 {name=l75 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 -120 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=Mlatchp_ns
 W=0.42
-L=1.95
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -368,10 +371,9 @@ C {lab_pin.sym} 900 -30 0 1 {name=l77 sig_type=std_logic lab=latchp_vn}
 C {lab_pin.sym} 900 30 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 0 0 0 {name=l79 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 900 0 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {latch p} 850 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -360 0 0 {name=Mlatchn_ps
-W=0.75
-L=1.75
+W=2.54
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -406,7 +408,7 @@ C {lab_pin.sym} 1120 -210 0 1 {name=l86 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1080 -240 0 0 {name=l87 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1120 -240 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -120 0 0 {name=Mlatchn_nw
-W=0.84
+W=0.63
 L=0.3
 nf=1
 mult=1
@@ -425,7 +427,7 @@ C {lab_pin.sym} 1080 -120 0 0 {name=l91 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1120 -120 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=Mlatchn_ns
 W=0.42
-L=1.95
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -441,7 +443,6 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l93 sig_type=std_logic lab=latchn_vn}
 C {lab_pin.sym} 1120 30 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 0 0 0 {name=l95 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 0 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {latch n} 1070 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 -240 0 0 {name=Mclamp_p
 W=0.42
 L=0.15
@@ -514,7 +515,6 @@ C {lab_pin.sym} 1560 -270 0 1 {name=l109 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1560 -210 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -240 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1560 -240 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {clamps and dummies} 1290 -430 0 0 0.3 0.3 {}
 C {iopin.sym} -200 60 0 0 {name=p113 lab=vdd}
 C {iopin.sym} -200 90 0 0 {name=p114 lab=vss}
 C {ipin.sym} -200 120 0 0 {name=p115 lab=vbp}

@@ -1,0 +1,1 @@
+reference_mhz 39.375 MHz

@@ -1,0 +1,2 @@
+reference_mhz 39.375
+phase_count 16

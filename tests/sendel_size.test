@@ -1,0 +1,312 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require sendel
+set cases [file join $root tests cases]
+set scratch [file join $root build tests sizing]
+file mkdir $scratch
+testConstraint tables [file exists [file join $root build tables pelgrom.tsv]]
+
+proc case_plan {name} {
+    sendel::plan::read [file join $::cases plans $name]
+}
+
+# the plan at its limits with one line replaced
+proc plan_with {key value} {
+    set channel [open [file join $::cases plans at_limits.tcl]]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    set result {}
+    foreach line $lines {
+        if {[lindex $line 0] eq $key} {
+            set line [list $key $value]
+        }
+        lappend result $line
+    }
+    set path [file join $::scratch plan_$key.tcl]
+    set channel [open $path w]
+    puts $channel [join $result \n]
+    close $channel
+    sendel::plan::read $path
+}
+
+# PLAN
+
+test sendel_size-1.1 {the ring's plan is read with every key} -body {
+    set plan [sendel::plan::read [file join $root plans ring.tcl]]
+    list [dict get $plan reference_mhz] [dict get $plan phases] [dict get $plan corners]
+} -result {39.375 16 {tt ss ff}}
+
+test sendel_size-1.2 {a plan with every bounded key at its limit is accepted} -body {
+    set plan [case_plan at_limits.tcl]
+    list [dict get $plan phases] [dict get $plan wiring_ff] [dict get $plan bias_spread] [dict get $plan corners]
+} -result {4 0.0 1.0 tt}
+
+test sendel_size-1.3 {a reference frequency of zero is refused} -body {
+    plan_with reference_mhz 0
+} -returnCodes error -match glob -result {*reference_mhz must be above 0, not 0}
+
+test sendel_size-1.4 {two phases, even but below four, are refused} -body {
+    plan_with phases 2
+} -returnCodes error -match glob -result {*phases must be 4 or more, not 2}
+
+test sendel_size-1.5 {five phases, odd, are refused} -body {
+    plan_with phases 5
+} -returnCodes error -match glob -result {*phases must be even*not 5}
+
+test sendel_size-1.6 {three phases, odd and below four, are refused} -body {
+    plan_with phases 3
+} -returnCodes error -match glob -result {*phases must be 4 or more, not 3}
+
+test sendel_size-1.7 {a phase count that is not whole is refused} -body {
+    plan_with phases 16.0
+} -returnCodes error -match glob -result {*phases must be a whole number, not '16.0'}
+
+test sendel_size-1.8 {a current budget of zero is refused} -body {
+    plan_with current_ua 0
+} -returnCodes error -match glob -result {*current_ua must be above 0, not 0}
+
+test sendel_size-1.9 {a wiring estimate just below zero is refused} -body {
+    plan_with wiring_ff -0.001
+} -returnCodes error -match glob -result {*wiring_ff must be 0 or more, not -0.001}
+
+test sendel_size-1.10 {a sigma target of zero is refused} -body {
+    plan_with sigma_pct 0
+} -returnCodes error -match glob -result {*sigma_pct must be above 0, not 0}
+
+test sendel_size-1.11 {a stretch sigma target of zero is refused} -body {
+    plan_with stretch_sigma_pct 0
+} -returnCodes error -match glob -result {*stretch_sigma_pct must be above 0, not 0}
+
+test sendel_size-1.12 {a bias spread just under one is refused} -body {
+    plan_with bias_spread 0.999
+} -returnCodes error -match glob -result {*bias_spread must be 1 or more, not 0.999}
+
+test sendel_size-1.13 {a value that is not a number is refused} -body {
+    plan_with current_ua 42uA
+} -returnCodes error -match glob -result {*current_ua must be a number, not '42uA'}
+
+test sendel_size-1.14 {a corner the kit does not have is refused} -body {
+    plan_with corners {tt xx}
+} -returnCodes error -match glob -result {*unknown corner xx*}
+
+test sendel_size-1.15 {a corner set without tt is refused} -body {
+    plan_with corners {ss ff}
+} -returnCodes error -match glob -result {*must hold tt*}
+
+test sendel_size-1.16 {an unknown key is refused with its line} -body {
+    case_plan unknown_key.tcl
+} -returnCodes error -match glob -result {*line 2: unknown key phase_count*}
+
+test sendel_size-1.17 {a missing key is refused} -body {
+    case_plan missing_key.tcl
+} -returnCodes error -match glob -result {*does not give wiring_ff}
+
+test sendel_size-1.18 {a key given twice is refused} -body {
+    case_plan twice.tcl
+} -returnCodes error -match glob -result {*line 3: phases is given twice}
+
+test sendel_size-1.19 {a line with two values or an open brace is refused} -body {
+    list [catch {case_plan two_values.tcl} one] [string match {*line 1: expected a key and one value*} $one] \
+        [catch {case_plan unbalanced.tcl} two] [string match {*line 1: expected a key and one value*} $two]
+} -result {1 1 1 1}
+
+test sendel_size-1.20 {a missing plan is refused} -body {
+    sendel::plan::read [file join $cases plans none.tcl]
+} -returnCodes error -match glob -result {sendel: no plan at *none.tcl}
+
+# EQUATIONS
+
+# Hand calculation: 20 fF with 10 + 5 - 4.5 = 10.5 uA of net drive each
+# way. A falling output waits for its input to rise 0.8 V, a rising one for
+# its input to fall 1.1 V, so a stage takes 20 fF x 0.95 V / 10.5 uA
+# = 1.8095 ns and 16 stages give 34.539 MHz. Each node takes 36 fC of
+# swing, 15.43 fC of fight (4.5 uA for the 1.7143 ns to each crossing) and
+# 5.71 fC of crowbar (half of 15 uA for two passes of 0.2 V at
+# 0.525 V/ns) a period: 16 x 57.14 fC x 34.539 MHz = 31.58 uA.
+test sendel_size-2.1 {the stage equations against a hand calculation} -body {
+    set currents {main {n 10 p 10} aux {n 5 p 5} latch {n 4.5 p 4.5}}
+    set figures [sendel::size::stage 20 $currents 1.8 16 {n 0.8 p 1.1 window 0.2}]
+    format "%.4f ns %.3f MHz %.2f uA" [expr {[dict get $figures delay] * 1e9}] \
+        [expr {[dict get $figures frequency] / 1e6}] [expr {[dict get $figures current] * 1e6}]
+} -result {1.8095 ns 34.539 MHz 31.58 uA}
+
+# The falling output ramps at 8 + 4 - 3 = 9 uA, the rising one at
+# 12 + 6 - 2 = 16 uA: 18 fC to the crossing takes 2 and 1.125 ns. A falling
+# output waits 18 fC / 16 uA for the rising input, a rising one 18 fC / 9 uA.
+test sendel_size-2.2 {unequal NMOS and PMOS currents set each half apart} -body {
+    set currents {main {n 8 p 12} aux {n 4 p 6} latch {n 2 p 3}}
+    set figures [sendel::size::stage 20 $currents 1.8 16 {n 0.9 p 0.9 window 0}]
+    format "%.4f %.4f %.4f" [expr {[dict get $figures fall] * 1e9}] [expr {[dict get $figures rise] * 1e9}] \
+        [expr {[dict get $figures delay] * 1e9}]
+} -result {2.0000 1.1250 1.5625}
+
+test sendel_size-2.3 {a cross-coupled stage as strong as the drive is refused} -body {
+    sendel::size::stage 20 {main {n 5 p 10} aux {n 2.5 p 5} latch {n 1 p 7.5}} 1.8 16 {n 0.9 p 0.9 window 0}
+} -returnCodes error -result {sendel: the cross-coupled stage is as strong as the drive}
+
+test sendel_size-2.4 {the nominal current gives the stage delay it was found for} -constraints tables -body {
+    set folder [file join $root build tables]
+    set design {main {n {w {0.63 0.3}} p {w {0.63 0.3}}}}
+    set delay [expr {1.0 / (16 * 39.375e6)}]
+    set nominal [sendel::size::nominal_current $folder $design 20 $delay]
+    set currents [dict create main [dict create n $nominal p $nominal] \
+        aux [dict create n [expr {0.5 * $nominal}] p [expr {0.5 * $nominal}]] \
+        latch [dict create n [expr {0.45 * $nominal}] p [expr {0.45 * $nominal}]]]
+    set trips [sendel::size::trips $folder $design tt 27 $currents]
+    set figures [sendel::size::stage 20 $currents 1.8 16 $trips]
+    format %.5f [expr {[dict get $figures delay] / $delay}]
+} -result 1.00000
+
+# A balanced cell at the table's tt, 27 C: the NMOS switch carries
+# 10 uA/um at the VGS where the table holds it, and the window lies
+# between the two thresholds.
+test sendel_size-2.5 {the trip points follow the switches' current density and thresholds} -constraints tables -body {
+    set folder [file join $root build tables]
+    set design {main {n {w {1 0.3}} p {w {1 0.3}}}}
+    set trips [sendel::size::trips $folder $design tt 27 {main {n 10 p 10}}]
+    set table [sendel::size::table $folder nfet_01v8 tt 27]
+    list [format %.3f [sendel::table::value $table id_w 0.3 [dict get $trips n]]] \
+        [expr {[dict get $trips p] <= 1.8 - [sendel::table::value $table vth_v 0.3 0.9] + 1e-3}] \
+        [expr {[dict get $trips window] > 0 && [dict get $trips window] < 0.5}]
+} -result {10.000 1 1}
+
+# 3.356 mV um x (0.064/0.3 + 0.992)(0.245/0.84 + 0.965)(0.056/0.252 + 0.999)
+# / sqrt(0.252) = 3.356 x 1.2053 x 1.2567 x 1.2212 / 0.50200 = 12.37 mV
+test sendel_size-2.6 {the kit's size factor of the nfet against a hand calculation} -body {
+    format "%.4f %.4f" [sendel::kit::size_factor nfet_01v8 0.84 0.3] [sendel::kit::size_factor pfet_01v8 0.84 0.3]
+} -result {1.8498 1.0000}
+
+# A sigma from 300 samples is itself uncertain by about 4%, so the model
+# is held to twice that
+test sendel_size-2.7 {the fitted coefficients give back the Monte Carlo sigma within 8%} -constraints tables -body {
+    set folder [file join $root build tables]
+    set worst 0
+    set channel [open [file join $folder mismatch.tsv]]
+    foreach line [split [read $channel] \n] {
+        if {![regexp {^(\wfet_01v8)\t(\S+)\t(\S+)\t\S+\t(\S+)} $line -> device w l sigma]} {
+            continue
+        }
+        set model [sendel::size::sigma_vth $folder $device $w $l]
+        set worst [expr {max($worst, abs($model / $sigma - 1))}]
+    }
+    close $channel
+    expr {$worst < 0.08 ? "within" : "off by $worst"}
+} -result within
+
+# SIZING OF THE RING
+
+# Every W and L that sendel size gives today must stand in the committed
+# schematic, so a schematic left behind by a change of Sendel or its
+# tables fails here.
+test sendel_size-3.1 {the committed delay cell holds the sizes that sendel size gives} -constraints tables -body {
+    set out [file join $scratch stale]
+    exec [info nameofexecutable] [file join $root bin sendel] size -tables [file join $root build tables] \
+        -out $out [file join $root plans ring.tcl]
+    set sizes [sendel::check::read_sizes [file join $out ring.sizes]]
+    set channel [open [file join $root xschem delay_cell.sch]]
+    set text [read $channel]
+    close $channel
+    set differences {}
+    dict for {name values} [dict get $sizes properties] {
+        if {![regexp "\\{name=$name\\s(\[^\}\]*)\\}" $text -> block]} {
+            lappend differences "$name missing"
+            continue
+        }
+        dict for {property value} $values {
+            if {![regexp -line "^$property=(\\S+)" $block -> found] || $found != $value} {
+                lappend differences "$name $property"
+            }
+        }
+    }
+    list [dict size [dict get $sizes properties]] $differences
+} -result {24 {}}
+
+# COMMAND LINE
+
+# exit code and first line of standard error of bin/sendel
+proc run_sendel {args} {
+    set errorPath [file join $::scratch stderr.txt]
+    set code 0
+    if {[catch {exec [info nameofexecutable] [file join $::root bin sendel] {*}$args 2> $errorPath} output options]} {
+        set code [lindex [dict get $options -errorcode] end]
+    }
+    set channel [open $errorPath]
+    set errors [string trim [read $channel]]
+    close $channel
+    list $code [lindex [split $errors \n] 0]
+}
+
+test sendel_size-5.1 {size without a plan, or with a garbled one, fails} -body {
+    list [run_sendel size] [run_sendel size -out $scratch [file join $cases plans unknown_key.tcl]]
+} -match glob -result {{1 {sendel: size takes its options, then one PLAN}} {1 {*unknown key phase_count*}}}
+
+test sendel_size-5.2 {check and apply of a missing sizes file fail} -body {
+    list [run_sendel check -runs [file join $scratch runs] [file join $scratch none.sizes]] \
+        [run_sendel apply -root $scratch [file join $scratch none.sizes]]
+} -match glob -result {{1 {sendel: no sizes file at *none.sizes}} {1 {sendel: no sizes file at *none.sizes}}}
+
+# CHECK
+
+test sendel_size-4.1 {a run's frequency and current are read from its log} -body {
+    set figures [sendel::check::measure [file join $cases check good]]
+    format "%.3f MHz %.2f uA" [expr {[dict get $figures frequency] / 1e6}] [expr {[dict get $figures current] * 1e6}]
+} -result {40.000 MHz 25.00 uA}
+
+test sendel_size-4.2 {a log without a measure, with a garbled one or with the stop before the start fails} -body {
+    set messages {}
+    foreach name {no_stop garbled backwards} {
+        catch {sendel::check::measure [file join $cases check $name]} message
+        lappend messages [string range $message 0 [string first " in " $message]]
+    }
+    set messages
+} -result {{sendel: the run } {sendel: the run } {sendel: the run }}
+
+test sendel_size-4.3 {a missing log fails} -body {
+    sendel::check::measure [file join $cases check none]
+} -returnCodes error -match glob -result {sendel: ngspice wrote no log in *none}
+
+test sendel_size-4.4 {the error is signed against the simulation, past the limit either way} -body {
+    list [format %.1f [sendel::check::error_pct 115.1 100]] [format %.1f [sendel::check::error_pct 84.9 100]] \
+        [expr {abs([sendel::check::error_pct 115.1 100]) > $sendel::check::limit}] \
+        [expr {abs([sendel::check::error_pct 84.9 100]) > $sendel::check::limit}] \
+        [expr {abs([sendel::check::error_pct 114.9 100]) > $sendel::check::limit}]
+} -result {15.1 -15.1 1 1 0}
+
+test sendel_size-4.5 {a sizes file with an unknown record or without the bias fails} -body {
+    list [catch {sendel::check::read_sizes [file join $cases check sizes_unknown.sizes]} one] $one \
+        [catch {sendel::check::read_sizes [file join $cases check sizes_no_bias.sizes]} two] $two
+} -match glob -result {1 {*line 3: unknown record width} 1 {*gives no bias current_ua}}
+
+test sendel_size-4.6 {a netlist that does not hold the sizes fails, naming the device} -body {
+    set netlist [file join $cases check netlist_small.spice]
+    list [catch {sendel::check::compare_netlist $netlist {Mmainp_ps {W 4.55 L 1.85} Mmainp_pw {W 0.63 L 0.3}}}] \
+        [catch {sendel::check::compare_netlist $netlist {Mmainp_ps {W 4.55 L 1.85} Mmainp_pw {W 0.84 L 0.3}}} message] $message
+} -match glob -result {0 1 {*Mmainp_pw W 0.63 against 0.84*run sendel apply}}
+
+test sendel_size-4.7 {the report keeps what lies outside the check's marks} -body {
+    set path [file join $scratch report.md]
+    set channel [open $path w]
+    puts $channel "# Title\n\nabove\n[lindex $sendel::check::marks 0]\nold\n[lindex $sendel::check::marks 1]\nbelow"
+    close $channel
+    set result [dict create plan {wiring_ff 8} vbn 0.9 vbp 0.5 misses {} \
+        rows [list [dict create corner tt frequency {40e6 41e6 -2.4} current {25e-6 24e-6 4.2}]]]
+    sendel::check::write_report $path $result "make check-prediction" abc1234
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [string match "# Title\n\nabove\n*" $text] [string match "*\nbelow\n" $text] \
+        [string match "*| tt | 40.000 | 41.000 | -2.4% | 25.00 | 24.00 | +4.2% |*" $text] [string match *old* $text]
+} -result {1 1 1 0}
+
+test sendel_size-4.8 {a report without the marks is not overwritten} -body {
+    set path [file join $scratch unmarked.md]
+    set channel [open $path w]
+    puts $channel "# Notes\n"
+    close $channel
+    sendel::check::write_report $path [dict create plan {wiring_ff 8} vbn 0.9 vbp 0.5 misses {} rows {}] make abc
+} -returnCodes error -match glob -result {*has no section between the check's marks}
+
+cleanupTests

@@ -2,16 +2,18 @@
 
 Sendel sizes current-starved delay lines on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8). It is proved on two blocks that share one delay cell: an edge-combining injection-locked frequency multiplier that turns a 39.375 MHz reference into the 315 MHz carrier of an OOK transmitter, and, for the next release, a ring-oscillator temperature and process sensor.
 
-This release holds the shared delay cell and the eight-cell ring, each drawn in xschem and laid out by Magic Tcl generators, with a start-up bench judged after extraction, and the first step of the Sendel program, which builds per-corner device tables and the kit's mismatch from ngspice. Sendel's sizing step, the multiplier top and the sensor are not built yet, and every row they owe stands in signoff/pending.
+This release holds the shared delay cell and the eight-cell ring, each drawn in xschem and laid out by Magic Tcl generators, with a start-up bench judged after extraction, and the Sendel program. Sendel builds per-corner device tables and the kit's mismatch from ngspice, sizes the delay cell for a plan (`plans/ring.tcl`), writes the sizes into the schematic through xschem and checks its prediction against ngspice on the ring. The delay cell carries Sendel's sizes. The multiplier top and the sensor are not built yet, and every row they owe stands in signoff/pending.
 
 ## On a fresh machine
 
 ```
-make        # every netlist, layout and Sendel table, built from source under build/
-make test   # unit tests, design tests and the whole sign-off run; the last line is "N passed, N failed"
+make        # every netlist, layout, Sendel table and the sizes, built from source under build/
+make test   # unit tests, design tests, the prediction check and the whole sign-off run; the last line is "N passed, N failed"
 ```
 
 The project needs these tools on the PATH: `signoff`, ngspice, xschem, magic, netgen, klayout and tclsh with tcllib (csv, cmdline and tcltest). `PDK_ROOT` must point at an open_pdks tree with sky130A. `.ci/run` installs the Debian packages that are missing and stops with a clear message when a tool is still absent.
+
+To resize the delay cell after a change of the plan or the tables: `make sizes`, then `bin/sendel apply build/sizes/ring.sizes`, which writes the schematic and its netlist; `make` rebuilds the layouts from the netlists. A test fails while the committed schematic differs from what `sendel size` gives.
 
 ## Sign-off
 
@@ -23,14 +25,15 @@ The project needs these tools on the PATH: `signoff`, ngspice, xschem, magic, ne
 
 | folder | holds |
 |---|---|
-| `sendel/` | the Sendel Tcl package (tables, table reader, corner reduction, mismatch fit) |
+| `sendel/` | the Sendel Tcl package (tables, table reader, corner reduction, plan reader, sizing, xschem write-back, prediction check) |
+| `plans/` | the plans Sendel sizes for |
 | `bin/` | the `sendel` command |
 | `xschem/` | schematics and symbols of the delay cell and the ring |
 | `layout/` | Magic Tcl generators that read the sizes from the netlists |
 | `benches/` | signoff decks and their measurement scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/notes/` | engineering notes, among them the delay cell's hand calculation |
-| `reports/` | measured figures with the command that made them |
+| `reports/` | measured figures with the command that made them; `make check-prediction` rewrites its section of reports/prediction.md |
 | `tests/` | tcltest files, `faults/` patches applied to copies, `misses` for known misses |
 
 ## Other targets
@@ -40,7 +43,9 @@ The project needs these tools on the PATH: `signoff`, ngspice, xschem, magic, ne
 | `make netlists` | xschem netlists under build/netlists |
 | `make layouts` | GDS of both cells under build/layout |
 | `make tables` | Sendel's 30 device tables and the mismatch tables under build/tables |
+| `make sizes` | `sendel size plans/ring.tcl`: build/sizes/ring.sizes and the report build/sizes/ring.md |
+| `make check-prediction` | the ring schematic at tt, ss and ff against Sendel's prediction, within 15% |
 | `make signoff` | the sign-off run alone |
-| `make unit` | the measurement and table reader tests alone, in seconds |
+| `make unit` | the measurement, table reader, sizing and write-back tests alone, in seconds |
 | `make time-ring` | one 57-reference-cycle transient of the extracted ring, for the CI budget |
 | `make clean` | removes build/ |
