@@ -5,7 +5,7 @@ Sendel's figures for the ring come from `bin/sendel size plans/ring.tcl` (build/
 <!-- sendel check: from here -->
 ## Ring schematic against the prediction
 
-Made by `make check-prediction` at commit 53cc4fe-dirty. The ring's schematic netlist runs in ngspice at each corner at 27 C and 1.8 V, with vbn at 0.9964 V and vbp at 0.5322 V as the sizes give them, and 8 fF from every phase node to vss for the wiring. The frequency is taken over 8 periods of p0 after the first 8, the current is the mean supply current over the same time. The limit is 15.0%.
+Made by `make check-prediction` at commit ca32e4f. The ring's schematic netlist runs in ngspice at each corner at 27 C and 1.8 V, with vbn at 0.9964 V and vbp at 0.5322 V as the sizes give them, and 8 fF from every phase node to vss for the wiring. The frequency is taken over 8 periods of p0 after the first 8, the current is the mean supply current over the same time. The limit is 15.0%.
 
 | corner | frequency predicted (MHz) | simulated (MHz) | error | current predicted (uA) | simulated (uA) | error |
 |---|---|---|---|---|---|---|
