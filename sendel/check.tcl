@@ -123,7 +123,7 @@ proc sendel::check::deck {library corner netlist plan vbn vbp} {
     for {set i 0} {$i < $cells} {incr i} {
         lappend nodes p$i n$i
     }
-    set lines [list "* sendel check: the ring at $corner with the plan's bias and wiring" \
+    set lines [list "* sendel check: the ring at $corner with the sized bias and the plan's wiring" \
         ".lib $library $corner" ".temp $sendel::size::temperature" ".include [file normalize $netlist]" \
         "vdd vdd 0 $supply" "vbn vbn 0 $vbn" "vbp vbp 0 $vbp" \
         "ven enable 0 pwl(0 0 $enable 0 [expr {$enable + 100e-12}] $supply)" \

@@ -1,27 +1,30 @@
 # CI budget
 
-The plan's budget allows at most 35 s of CPU for a 57-reference-cycle lock run, 60 s at the very most in CI, and a whole CI run of 60 minutes on 2 cores. This report holds the measured times of the latest landing, with the Sendel tables.
+The plan's budget allows at most 35 s of CPU for a 57-reference-cycle lock run, 60 s at the very most in CI, and a whole CI run of 60 minutes on 2 cores. This report holds the measured times of the latest landing, with the Sendel tables and the sizing step.
 
 ## CI run of this landing
 
-Measured on a clean clone of commit 0b81928 (the Sendel tables landing) with an empty HOME and the run held to two cores:
+Measured on a clean clone of commit 2b534bc (the Sendel sizing landing) with an empty HOME and the run held to two cores:
 
 ```
 git clone <main> ci && cd ci && HOME=$(mktemp -d) taskset -c 0,1 bash -c 'time bash .ci/run'
 ```
 
-It ended with `146 passed, 0 failed` and `SIGNOFF OPEN`, in 10 min 38 s of wall time and 19 min 15 s of user CPU. The stage times come from the file times of the run and from the signoff output.
+It ended with `203 passed, 0 failed` and `SIGNOFF OPEN`, in 13 min 50 s of wall time and 22 min 45 s of user CPU. The stage times come from the file times of the run and from the signoff output.
 
 | stage | wall time on 2 cores |
 |---|---|
-| netlists and layouts | 3 s |
-| Sendel tables (`make tables`), 32 ngspice runs | 120 s |
-| coupling tests, Sendel's second simulation and the measurement tests | about 50 s |
-| signoff drc, lvs and pex of both cells | 12 s (8, 2 and 2 s) |
-| signoff spec: ring bench at 35 corners and 40 mismatch samples, restart bench at 4 stop phases, wiring sum | 452 s |
-| total | 10 min 38 s |
+| Sendel tables (`make tables`), 32 ngspice runs | 115 s |
+| sizes, netlists and layouts | 3 s |
+| tests before the prediction check (coupling runs, Sendel's second simulation, measurement, sizing and write-back tests) | about 40 s |
+| prediction check (`make check-prediction`), three schematic runs | 43 s |
+| remaining tests | about 30 s |
+| signoff drc, lvs and pex of both cells | 10 s (6, 2 and 2 s) |
+| signoff spec: ring bench at 35 corners and 40 mismatch samples, restart bench at 4 stop phases, wiring sum | 454 s |
+| signoff faults: the prediction check on a clean and on a faulted copy | 142 s |
+| total | 13 min 50 s |
 
-The landing before this one (commit 179fae6, without the tables) took 9 min 50 s. The tables add two minutes, close to their share in the plan.
+The landing before this one (commit 53cc4fe, the Sendel tables) took 9 min 28 s. The prediction check and its planted fault add about three minutes. The check runs three transients where the plan counted 15, within its line of 5 CPU minutes, and the fault runs the check twice more inside signoff. `sendel size` itself takes about 2 s. The ring bench took as long as before (452 s), though the sized ring runs at 44 MHz instead of 39 MHz.
 
 ## Timing of one run
 
