@@ -248,6 +248,36 @@ test sendel_size-5.2 {check and apply of a missing sizes file fail} -body {
         [run_sendel apply -root $scratch [file join $scratch none.sizes]]
 } -match glob -result {{1 {sendel: no sizes file at *none.sizes}} {1 {sendel: no sizes file at *none.sizes}}}
 
+# the ring's plan with one line replaced, for the command line
+proc ring_plan_with {key value} {
+    set channel [open [file join $::root plans ring.tcl]]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    set result {}
+    foreach line $lines {
+        if {[lindex $line 0] eq $key} {
+            set line [list $key $value]
+        }
+        lappend result $line
+    }
+    set path [file join $::scratch ring_$key.tcl]
+    set channel [open $path w]
+    puts $channel [join $result \n]
+    close $channel
+    return $path
+}
+
+# The sized ring draws 29.17 uA at tt
+test sendel_size-5.3 {a current budget just under the ring's current is refused, one just over accepted} -constraints tables -body {
+    set out [file join $scratch budget]
+    list [run_sendel size -out $out [ring_plan_with current_ua 29.1]] \
+        [run_sendel size -out $out [ring_plan_with current_ua 29.2]]
+} -match glob -result {{1 {sendel: the ring draws 29.17 uA at tt, above the plan's 29.1 uA}} {0 {}}}
+
+test sendel_size-5.4 {a sigma target that no switch within the search meets is refused} -constraints tables -body {
+    run_sendel size -out [file join $scratch sigma] [ring_plan_with sigma_pct 0.5]
+} -match glob -result {1 {sendel: no switch widths up to 2.1 um meet 0.5% a step*}}
+
 # CHECK
 
 test sendel_size-4.1 {a run's frequency and current are read from its log} -body {

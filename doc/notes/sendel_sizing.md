@@ -85,7 +85,7 @@ The 0.5% stretch target cannot be met within switches of 2.1 um and starving dev
 
 The planted fault tests/faults/ss_table_read_as_ff.patch makes the prediction read the ss table for ff. Signoff's faults check applies it to a copy and runs `make check-prediction`, which then fails at ff on frequency and current (34.5 MHz and 25.1 uA predicted against 46.7 MHz and 35.1 uA simulated).
 
-`tests/sendel_size.test` holds the stage equations against a hand calculation, the nominal current against the delay it is found for, the trip points against the table, every limit of the plan just past and at it, and the test that the committed schematic holds exactly the sizes that `sendel size plans/ring.tcl` gives. `tests/sendel_apply.test` applies sizes to a copy of the schematic through xschem and checks that exactly the named properties change and that a missing instance fails.
+`tests/sendel_size.test` holds the stage equations against a hand calculation, the nominal current against the delay it is found for, the trip points against the table, every limit of the plan just past and at it, a current budget just under and just over what the sized ring draws, a sigma target that no size within the search meets, and the test that the committed schematic holds exactly the sizes that `sendel size plans/ring.tcl` gives. `tests/sendel_apply.test` applies sizes to a copy of the schematic through xschem and checks that exactly the named properties change and that a missing instance fails.
 
 ## xschem write-back
 
