@@ -1,6 +1,4 @@
 namespace eval sendel::apply {
-    variable skipped {plan bias}
-    variable whole {nf mult}
     variable limit 60 ;# seconds an xschem run may take
     variable finished {}
     variable output {}
@@ -37,64 +35,19 @@ namespace eval sendel::apply {
 
 # SIZES FILE
 
-# Reads the property records of a sizes file into a dict: schematic, as
-# named in the file, to its changes, each a list of instance, property,
-# value and line number.
+# The property records of a sizes file as a dict: schematic, as named in
+# the file, to its changes, each a list of instance, property, value and
+# line number
 proc sendel::apply::read {path} {
-    variable skipped
-    set lines [split [sendel::kit::text $path "sendel: no sizes file at $path"] \n]
-
     set schematics {}
-    set seen {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} {
-            continue
-        }
-        set record [lindex $words 0]
-        if {$record in $skipped} {
-            continue
-        }
-        if {$record ne "property"} {
-            error "sendel: $path line $number: unknown record '$record'"
-        }
-        if {[llength $words] != 5} {
-            error "sendel: $path line $number: a property line has 5 words (property SCHEMATIC INSTANCE NAME VALUE), this one has [llength $words]"
-        }
-        lassign [lrange $words 1 end] schematic instance property value
-        check $path $number $schematic $property $value
-        set key [list $schematic $instance $property]
-        if {[dict exists $seen $key]} {
-            error "sendel: $path line $number sets $property of $instance in $schematic again (first on line [dict get $seen $key])"
-        }
-        dict set seen $key $number
+    foreach record [dict get [sendel::sizes::read $path] properties] {
+        lassign $record schematic instance property value number
         dict lappend schematics $schematic [list $instance $property $value $number]
     }
     if {[dict size $schematics] == 0} {
         error "sendel: $path holds no property line"
     }
     return $schematics
-}
-
-# Values go into SPICE as they stand, so only plain decimals are taken
-# (Tcl alone would also read 0x10 and Inf as numbers).
-proc sendel::apply::check {path number schematic property value} {
-    variable whole
-    if {[file extension $schematic] ne ".sch"} {
-        error "sendel: $path line $number: '$schematic' is not an xschem schematic (.sch)"
-    }
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $property] || $property eq "name"} {
-        error "sendel: $path line $number: '$property' is not a property sizes may set"
-    }
-    if {$property in $whole} {
-        if {![regexp {^[1-9][0-9]*$} $value]} {
-            error "sendel: $path line $number: $property must be a positive whole number, not '$value'"
-        }
-    } elseif {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
-        error "sendel: $path line $number: $property must be a positive number, not '$value'"
-    }
 }
 
 # SCHEMATIC TEXT

@@ -10,54 +10,24 @@ namespace eval sendel::check {
 
 # SIZES FILE
 
-# The plan, the design and the bias of a sizes file
+# The plan, the bias and the sized properties (instance to property to
+# value) of a sizes file
 proc sendel::check::read_sizes {path} {
-    set lines [split [sendel::kit::text $path "sendel: no sizes file at $path"] \n]
-    set plan {}
-    set bias {}
-    set properties {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            plan {
-                if {[llength $words] != 2} {
-                    error "sendel: $path line $number: expected plan PATH"
-                }
-                set plan [lindex $words 1]
-            }
-            bias {
-                if {[llength $words] != 3 || ![string is double -strict [lindex $words 2]]} {
-                    error "sendel: $path line $number: expected bias NAME NUMBER"
-                }
-                dict set bias [lindex $words 1] [lindex $words 2]
-            }
-            property {
-                if {[llength $words] != 5 || ![string is double -strict [lindex $words 4]]} {
-                    error "sendel: $path line $number: expected property SCHEMATIC INSTANCE NAME NUMBER"
-                }
-                lassign $words - schematic instance name value
-                dict set properties $instance $name $value
-            }
-            default {
-                error "sendel: $path line $number: unknown record [lindex $words 0]"
-            }
-        }
-    }
-    if {$plan eq {}} {
+    set sizes [sendel::sizes::read $path]
+    if {[dict get $sizes plan] eq {}} {
         error "sendel: $path names no plan"
     }
     foreach name {current_ua vbn_v vbp_v} {
-        if {![dict exists $bias $name]} {
+        if {![dict exists $sizes bias $name]} {
             error "sendel: $path gives no bias $name"
         }
     }
-    dict create plan $plan bias $bias properties $properties
+    set properties {}
+    foreach record [dict get $sizes properties] {
+        lassign $record schematic instance property value
+        dict set properties $instance $property $value
+    }
+    dict set sizes properties $properties
 }
 
 # The design dict of sendel::size from the properties of the true half

@@ -437,14 +437,22 @@ proc sendel::size::top_current {folder design wiring nominal} {
     expr {$nominal * $scale * pow($ratio, 1.0 / ($trim_codes - 1))}
 }
 
+# The NMOS VGS and PMOS VSG at which the main starving devices carry the
+# nominal current at tt
+proc sendel::size::bias {folder design nominal} {
+    variable temperature
+    set result {}
+    foreach type {n p} device {nfet_01v8 pfet_01v8} {
+        lassign [dict get $design main $type s] width length
+        lappend result [vgs_for [table $folder $device tt $temperature] $length [expr {$nominal / $width}]]
+    }
+    return $result
+}
+
 # The sigma of an interval at the nominal bias of a design at tt
 proc sendel::size::nominal_spread {folder design nominal} {
     variable temperature
-    set vbn [vgs_for [table $folder nfet_01v8 tt $temperature] [lindex [dict get $design main n s] 1] \
-        [expr {$nominal / [lindex [dict get $design main n s] 0]}]]
-    set vsg [vgs_for [table $folder pfet_01v8 tt $temperature] [lindex [dict get $design main p s] 1] \
-        [expr {$nominal / [lindex [dict get $design main p s] 0]}]]
-    dict get [spread $folder $design tt $temperature $vbn $vsg] interval
+    dict get [spread $folder $design tt $temperature {*}[bias $folder $design $nominal]] interval
 }
 
 proc sendel::size::starving_area {design} {
@@ -549,10 +557,7 @@ proc sendel::size::evaluate {plan folder design} {
     set wiring [dict get $plan wiring_ff]
     set capacitance [capacitance $folder $design tt $temperature $wiring]
     set nominal [nominal_current $folder $design $capacitance $delay]
-    lassign [dict get $design main n s] width length
-    set vbn [vgs_for [table $folder nfet_01v8 tt $temperature] $length [expr {$nominal / $width}]]
-    lassign [dict get $design main p s] width length
-    set vsg [vgs_for [table $folder pfet_01v8 tt $temperature] $length [expr {$nominal / $width}]]
+    lassign [bias $folder $design $nominal] vbn vsg
     set trim [trim $folder $design $wiring [dict get $plan bias_spread]]
     set step [expr {pow([dict get $trim ratio], 1.0 / ($trim_codes - 1))}]
 

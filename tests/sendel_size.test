@@ -13,9 +13,9 @@ proc case_plan {name} {
     sendel::plan::read [file join $::cases plans $name]
 }
 
-# the plan at its limits with one line replaced
-proc plan_with {key value} {
-    set channel [open [file join $::cases plans at_limits.tcl]]
+# a copy of a plan with one line replaced, by path
+proc replaced {source key value} {
+    set channel [open $source]
     set lines [split [string trimright [read $channel]] \n]
     close $channel
     set result {}
@@ -25,11 +25,16 @@ proc plan_with {key value} {
         }
         lappend result $line
     }
-    set path [file join $::scratch plan_$key.tcl]
+    set path [file join $::scratch [file rootname [file tail $source]]_$key.tcl]
     set channel [open $path w]
     puts $channel [join $result \n]
     close $channel
-    sendel::plan::read $path
+    return $path
+}
+
+# the plan at its limits with one line replaced
+proc plan_with {key value} {
+    sendel::plan::read [replaced [file join $::cases plans at_limits.tcl] $key $value]
 }
 
 # PLAN
@@ -250,21 +255,7 @@ test sendel_size-5.2 {check and apply of a missing sizes file fail} -body {
 
 # the ring's plan with one line replaced, for the command line
 proc ring_plan_with {key value} {
-    set channel [open [file join $::root plans ring.tcl]]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
-    set result {}
-    foreach line $lines {
-        if {[lindex $line 0] eq $key} {
-            set line [list $key $value]
-        }
-        lappend result $line
-    }
-    set path [file join $::scratch ring_$key.tcl]
-    set channel [open $path w]
-    puts $channel [join $result \n]
-    close $channel
-    return $path
+    replaced [file join $::root plans ring.tcl] $key $value
 }
 
 # The sized ring draws 29.17 uA at tt
@@ -308,7 +299,7 @@ test sendel_size-4.4 {the error is signed against the simulation, past the limit
 test sendel_size-4.5 {a sizes file with an unknown record or without the bias fails} -body {
     list [catch {sendel::check::read_sizes [file join $cases check sizes_unknown.sizes]} one] $one \
         [catch {sendel::check::read_sizes [file join $cases check sizes_no_bias.sizes]} two] $two
-} -match glob -result {1 {*line 3: unknown record width} 1 {*gives no bias current_ua}}
+} -match glob -result {1 {*line 3: unknown record 'width'} 1 {*gives no bias current_ua}}
 
 test sendel_size-4.6 {a netlist that does not hold the sizes fails, naming the device} -body {
     set netlist [file join $cases check netlist_small.spice]
