@@ -4,13 +4,14 @@ SHELL := bash
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlists
 
-NETLISTS = build/netlists/delay_cell.spice build/netlists/ring.spice build/netlists/bench_bias.spice
+NETLISTS = build/netlists/delay_cell.spice build/netlists/ring.spice build/netlists/bias.spice \
+	build/netlists/multiplier.spice build/netlists/bench_bias.spice
 LAYOUTS = build/layout/delay_cell.gds build/layout/ring.gds
 TABLES = build/tables/pelgrom.tsv
 TABLE_SOURCES = bin/sendel sendel/kit.tcl sendel/pool.tcl sendel/tables.tcl sendel/mismatch.tcl sendel/cli.tcl
 SIZES = build/sizes/ring.sizes
 
-.PHONY: all netlists layouts tables sizes check-prediction signoff test unit time-ring clean
+.PHONY: all netlists layouts tables sizes check-prediction trim-study signoff test unit time-ring clean
 
 all: tables netlists layouts sizes
 
@@ -23,6 +24,10 @@ build/netlists/%.spice: xschem/%.sch xschem/delay_cell.sch xschem/delay_cell.sym
 	@mkdir -p build/netlists $(HOME)/.xschem
 	$(XSCHEM) $< > build/netlists/$*.xschem.txt 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "xschem wrote no netlist for $*"; rm -f $@; exit 1; }
+
+# further inputs of the bias and the top
+build/netlists/bias.spice: xschem/bias.sym
+build/netlists/multiplier.spice: xschem/bias.sch xschem/bias.sym xschem/ring.sch xschem/ring.sym
 
 build/netlists/bench_bias.spice: benches/bench_bias.tcl layout/rules.tcl build/netlists/delay_cell.spice $(SIZES)
 	tclsh benches/bench_bias.tcl build/netlists/delay_cell.spice $(SIZES) > $@
@@ -55,11 +60,28 @@ $(SIZES): plans/ring.tcl bin/sendel $(wildcard sendel/*.tcl) $(TABLES)
 check-prediction: $(SIZES) build/netlists/ring.spice
 	bin/sendel check $(SIZES)
 
+# the coarse trim's coverage study: the trim sweep on the schematic at every
+# corner of the limits file, one signoff sim a corner, reduced into its
+# section of reports/trim.md
+CORNERS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/multiplier.limits.toml)
+
+trim-study: all
+	@rm -rf build/trim && mkdir -p build/trim
+	@for corner in $(CORNERS); do \
+	    echo "trim sweep at $$corner"; \
+	    signoff sim signoff/multiplier.toml trim_sweep --corner $$corner --schematic --at code=0,1,2,3,4,5,6,7 \
+	        --out build/trim/$$corner > build/trim/$$corner.txt 2>&1 || { cat build/trim/$$corner.txt; exit 1; }; \
+	done
+	@head -n 1 build/trim/tt/spec/values.csv > build/trim/values.csv
+	@for corner in $(CORNERS); do tail -n +2 build/trim/$$corner/spec/values.csv >> build/trim/values.csv; done
+	tclsh benches/trim_study.tcl build/trim/values.csv $(SIZES) reports/trim.md
+
 signoff: all
 	signoff run signoff/multiplier.toml
 
 unit:
-	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test bench_bias.test sendel.test sendel_size.test sendel_apply.test
+	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test bench_bias.test sendel.test sendel_size.test sendel_apply.test \
+		sendel_trim.test trim_study.test
 
 # every test file, the whole signoff run among them; the last line counts them
 test: all

@@ -106,14 +106,19 @@ that a second review found by reading the plan.
        bench prints the free-running error of the chosen code.
      - Partly. The four crossing corners are in
        ``signoff/multiplier.limits.toml``, and ``ring_starts`` and
-       ``ring_interval_dnl`` run the extracted ring at them in CI. The ring
-       benches use ideal bias currents, so the bias spread is not seen yet.
-       The trim sweep bench is open on ``signoff/pending`` and comes with the
-       bias and trim step. ``sendel size`` reports the coarse range from the
-       ring's spread at a fixed current (1.044:1 from the node capacitance)
-       times the plan's bias spread of 1.35:1 with one step of overlap,
-       never below 2.6:1, in eight codes of equal ratio. The comparison of
-       that range with the trim sweep waits for the sweep.
+       ``ring_interval_dnl`` run the extracted ring at them in CI. The
+       multiplier's schematic holds its own bias generator, whose current is
+       the VGS of an NMOS over a high_po resistor, and a 3-bit trim whose bits
+       multiply the current, so the steps have equal ratios by construction
+       (multiplier notes). ``sendel size`` sets the range from the ring's
+       spread of frequency at a fixed current over the tables times the
+       plan's bias spread, never below 2.6:1, and sizes the trim mirror for
+       it. The trim sweep (``benches/trim_sweep.sp``, stretch rows
+       ``trim_frequency`` and ``trim_current`` at tt in CI) and the coverage
+       study at all 35 corners (``make trim-study``, ``reports/trim.md``)
+       show a code within the planned fine range of +/-10% at every corner,
+       the crossings among them. The lock bench's printout of the
+       free-running error comes with the injection and tracking loop step.
    * - R6
      - high
      - The wide lock-range stretch row alone ran 62 times and the fault
@@ -158,8 +163,10 @@ that a second review found by reading the plan.
      - Partly. The ring's share is checked by ``ring_current_budget`` (at
        most 42 uA at tt). The row ``supply_current`` (at most 150 uA at tt)
        is in the specification and stays open until the block is built. The
-       per-part table ``reports/current_budget.md`` does not exist yet and
-       comes with the combiner step.
+       multiplier notes give the current of the ring and of each branch of
+       the bias on the first schematic of the block, against their budget
+       lines. The per-part table ``reports/current_budget.md`` does not
+       exist yet and comes with the combiner step.
    * - R9
      - high
      - The first extracted ring drew 84.8 uA at 36.7 MHz with about 61 fF on
@@ -201,12 +208,16 @@ that a second review found by reading the plan.
      - A budget line of 8 uA for the bias branches, smaller starving
        devices, and a start-up boost on vbp and vbn for the first cycles
        after enable only.
-     - Partly. The resized ring puts 92 um2 of PMOS starving gate on vbp
-       (374 um2 before) and 48 um2 of NMOS starving gate on vbn. No check of
-       the charging time exists yet: the bias and trim step draws the bias
-       generator with its start-up path, and the injection and tracking
-       loop step's ``lock_cycles`` row, run from a cold enable with the bias
-       fully off, covers it.
+     - Partly. The resized ring puts 352 um2 of PMOS starving gate on vbp
+       (374 um2 before) and 58 um2 of NMOS starving gate on vbn (Sendel
+       sizing notes). The bias generator's branches run at a quarter of the
+       starving current (6.3 uA for the bias at tt), and a boost window
+       switches seven more copies of the vbp branch in after enable.
+       ``tests/bias_start.test`` starts the bias at all 35 corners from
+       enable and from a supply ramp, and the gate voltages settle within
+       1% in 0.24 to 0.91 us. The ``lock_cycles`` row, run from a cold
+       enable with the bias fully off, comes with the injection and
+       tracking loop step.
    * - R12
      - medium
      - About 3 fF on each XOR and squared output and 10 fF on the output

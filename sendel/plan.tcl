@@ -9,6 +9,10 @@ namespace eval sendel::plan {
         sigma_pct {number 0 above}
         stretch_sigma_pct {number 0 above}
         bias_spread {number 1 from}
+        reference_ua {number 0 above}
+        resistor_um {number 0 above}
+        branch_ratio {number 1 from}
+        fine_pct {number 0 above}
         corners {corners {} {}}
     }
 }

@@ -405,9 +405,10 @@ proc sendel::size::nominal_current {folder design capacitance delay} {
     error "sendel: the nominal current does not settle"
 }
 
-# The trim ratio from the ring's spread over the corners at a fixed current
-# and the bias spread, with the corners at both ends of that spread
-proc sendel::size::trim {folder design wiring spread} {
+# The spread of the ring's node capacitance over the corners, as a trim
+# ratio with the bias spread, and the corners at both ends of it; the top
+# operating current scales with it
+proc sendel::size::capacitance_trim {folder design wiring spread} {
     variable trim_floor
     variable trim_overlap
     set values {}
@@ -422,6 +423,17 @@ proc sendel::size::trim {folder design wiring spread} {
     dict create ring $ring needed $needed ratio [expr {max($trim_floor, $needed)}] ends $ends
 }
 
+# The coarse trim ratio from the product of the ring's spread of frequency
+# at a fixed current over the corners and the bias spread, with one step
+# of overlap and never below the floor
+proc sendel::size::trim {folder design wiring current spread} {
+    variable trim_floor
+    variable trim_overlap
+    set ring [sendel::trim::ring_spread $folder $design $wiring $current]
+    set needed [expr {[dict get $ring ratio] * $spread * $trim_overlap}]
+    dict create ring [dict get $ring ratio] needed $needed ratio [expr {max($trim_floor, $needed)}] ends [dict get $ring ends]
+}
+
 # The largest starving current in operation: the nominal current scaled
 # by the ring's largest node capacitance over the corners, and one coarse
 # step above it for the fine range of the tracking loop. The coarse codes
@@ -430,7 +442,7 @@ proc sendel::size::trim {folder design wiring spread} {
 proc sendel::size::top_current {folder design wiring nominal} {
     variable temperature
     variable trim_codes
-    set trim [trim $folder $design $wiring 1.0]
+    set trim [capacitance_trim $folder $design $wiring 1.0]
     set ratio [dict get $trim ratio]
     set slowest [dict get $trim ends slowest]
     set scale [expr {[capacitance $folder $design {*}$slowest $wiring] / [capacitance $folder $design tt $temperature $wiring]}]
@@ -558,8 +570,15 @@ proc sendel::size::evaluate {plan folder design} {
     set capacitance [capacitance $folder $design tt $temperature $wiring]
     set nominal [nominal_current $folder $design $capacitance $delay]
     lassign [bias $folder $design $nominal] vbn vsg
-    set trim [trim $folder $design $wiring [dict get $plan bias_spread]]
+    set trim [trim $folder $design $wiring $nominal [dict get $plan bias_spread]]
     set step [expr {pow([dict get $trim ratio], 1.0 / ($trim_codes - 1))}]
+    set mirror [sendel::trim::size $plan $folder $design $nominal $step]
+    set predicted [sendel::trim::frequencies $folder $design $wiring [dict get $mirror currents]]
+    set half [expr {50 * ([dict get $predicted largest] - 1)}]
+    if {[dict get $plan fine_pct] <= $half} {
+        error [format "sendel: the plan's fine range of %g%% is not more than half the largest step of the trim (%.2f%%)" \
+            [dict get $plan fine_pct] $half]
+    }
 
     set corners {}
     foreach corner [dict get $plan corners] {
@@ -567,6 +586,7 @@ proc sendel::size::evaluate {plan folder design} {
     }
     dict create plan $plan tables $folder design $design capacitance $capacitance \
         nominal $nominal vbn $vbn vbp [expr {$supply - $vsg}] vsg $vsg trim $trim step $step \
+        mirror $mirror predicted $predicted \
         starving_area [starving_area $design] corners $corners
 }
 
@@ -616,6 +636,20 @@ proc sendel::size::write_sizes {path result} {
                 }
             }
         }
+    }
+    foreach record [sendel::trim::properties [dict get $result mirror]] {
+        lassign $record name property value
+        lappend lines "property $sendel::trim::schematic $name $property $value"
+    }
+    set trim [dict get $result trim]
+    lappend lines "trim ratio [format %.4f [dict get $trim ratio]]" \
+        "trim step [format %.4f [dict get $result step]]" \
+        "trim fine_pct [format %g [dict get $plan fine_pct]]" \
+        "trim target_mhz [format %g [dict get $plan reference_mhz]]"
+    set code 0
+    foreach frequency [dict get $result predicted mhz] {
+        lappend lines "trim mhz_$code [format %.4f $frequency]"
+        incr code
     }
     lappend lines "bias current_ua [format %.4f [dict get $result nominal]]" \
         "bias vbn_v [format %.4f [dict get $result vbn]]" \
@@ -687,14 +721,33 @@ proc sendel::size::write_report {path result {stretch {}}} {
             [expr {[dict get $tt terms n $term] * 100}] [expr {[dict get $tt terms p $term] * 100}]]
     }
     set step [dict get $result step]
-    lappend lines "" "Coarse trim: the ring's node capacitance spreads [format %.3f [dict get $trim ring]]:1 over the corners\
-        ([dict get $trim ends slowest] against [dict get $trim ends fastest]) at a fixed current, the bias\
+    set mirror [dict get $result mirror]
+    lassign [dict get $mirror factors] bit0 bit1 bit2
+    lappend lines "" "Coarse trim: the ring's frequency at a fixed current spreads [format %.3f [dict get $trim ring]]:1 over the corners\
+        ([dict get $trim ends slowest] against [dict get $trim ends fastest]), the bias\
         [format %g [dict get $plan bias_spread]]:1, which with one step of overlap asks [format %.3f [dict get $trim needed]]:1;\
         the range is [format %.3f [dict get $trim ratio]]:1 in $trim_codes codes of equal ratio\
-        [format %.4f $step], so the tracking loop's fine range must exceed [format %.1f [expr {50 * ($step - 1)}]]%." "" \
-        "| code | main starving current at tt (uA) |" "|---|---|"
-    for {set code 0} {$code < $trim_codes} {incr code} {
-        lappend lines [format "| %d | %.3f |" $code [expr {[dict get $result nominal] * pow($step, $code - ($trim_codes - 1) / 2.0)}]]
+        [format %.4f $step], so the tracking loop's fine range must exceed [format %.1f [expr {50 * ($step - 1)}]]%\
+        of current, and [format %.1f [expr {50 * ([dict get $result predicted largest] - 1)}]]% of frequency at tt;\
+        the plan gives it [format %g [dict get $plan fine_pct]]%." "" \
+        "The trim mirror of the bias, for a core current of [format %g [dict get $plan reference_ua]] uA at tt through\
+        [format %g [dict get $plan resistor_um]] um of resistor:" "" \
+        "| bit | does | sized as | factor, ideal |" "|---|---|---|---|" \
+        [format "| 0 | adds a segment to the output | %d + %d units | %.4f, %.4f |" [dict get $mirror output] \
+            [dict get $mirror output_segment] $bit0 $step] \
+        [format "| 1 | takes a segment off the core's diode | %d + %d units, Mload %d | %.4f, %.4f |" [dict get $mirror diode] \
+            [dict get $mirror diode_segment] [dict get $mirror load] $bit1 [expr {$step * $step}]] \
+        [format "| 2 | shorts the bottom of the core's resistor | %g um over %g um | %.4f, %.4f |" [dict get $mirror bottom] \
+            [dict get $mirror top] $bit2 [expr {pow($step, 4)}]] "" \
+        "| code | main starving current at tt (uA) | predicted frequency at tt (MHz) |" "|---|---|---|"
+    foreach current [dict get $mirror currents] frequency [dict get $result predicted mhz] code {0 1 2 3 4 5 6 7} {
+        lappend lines [format "| %d | %.3f | %.3f |" $code $current $frequency]
+    }
+    lappend lines "" "Starving bias branches at 1/[format %g [dict get $plan branch_ratio]] of the main starving current:"
+    foreach type {n p} name {NMOS PMOS} {
+        lassign [dict get $mirror branches $type size] width length
+        lappend lines [format "- %s %g / %g um, %.3f times smaller than the main starving device" $name $width $length \
+            [dict get $mirror branches $type ratio]]
     }
     if {$stretch ne {}} {
         lappend lines "" $stretch

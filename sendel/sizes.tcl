@@ -9,6 +9,7 @@ proc sendel::sizes::read {path} {
     set lines [split [sendel::kit::text $path "sendel: no sizes file at $path"] \n]
     set plan {}
     set bias {}
+    set trim {}
     set properties {}
     set seen {}
     set number 0
@@ -32,6 +33,12 @@ proc sendel::sizes::read {path} {
                 }
                 dict set bias [lindex $words 1] [lindex $words 2]
             }
+            trim {
+                if {[llength $words] != 3 || ![string is double -strict [lindex $words 2]]} {
+                    error "sendel: $path line $number: expected trim NAME NUMBER"
+                }
+                dict set trim [lindex $words 1] [lindex $words 2]
+            }
             property {
                 if {[llength $words] != 5} {
                     error "sendel: $path line $number: a property line has 5 words (property SCHEMATIC INSTANCE NAME VALUE), this one has [llength $words]"
@@ -50,7 +57,7 @@ proc sendel::sizes::read {path} {
             }
         }
     }
-    dict create plan $plan bias $bias properties $properties
+    dict create plan $plan bias $bias trim $trim properties $properties
 }
 
 # Values go into SPICE as they stand, so only plain decimals are taken

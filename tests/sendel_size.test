@@ -46,8 +46,9 @@ test sendel_size-1.1 {the ring's plan is read with every key} -body {
 
 test sendel_size-1.2 {a plan with every bounded key at its limit is accepted} -body {
     set plan [case_plan at_limits.tcl]
-    list [dict get $plan phases] [dict get $plan wiring_ff] [dict get $plan bias_spread] [dict get $plan corners]
-} -result {4 0.0 1.0 tt}
+    list [dict get $plan phases] [dict get $plan wiring_ff] [dict get $plan bias_spread] [dict get $plan branch_ratio] \
+        [dict get $plan fine_pct] [dict get $plan corners]
+} -result {4 0.0 1.0 1.0 0.001 tt}
 
 test sendel_size-1.3 {a reference frequency of zero is refused} -body {
     plan_with reference_mhz 0
@@ -88,6 +89,22 @@ test sendel_size-1.11 {a stretch sigma target of zero is refused} -body {
 test sendel_size-1.12 {a bias spread just under one is refused} -body {
     plan_with bias_spread 0.999
 } -returnCodes error -match glob -result {*bias_spread must be 1 or more, not 0.999}
+
+test sendel_size-1.21 {a reference current of zero is refused} -body {
+    plan_with reference_ua 0
+} -returnCodes error -match glob -result {*reference_ua must be above 0, not 0}
+
+test sendel_size-1.22 {a resistor of zero length is refused} -body {
+    plan_with resistor_um 0
+} -returnCodes error -match glob -result {*resistor_um must be above 0, not 0}
+
+test sendel_size-1.23 {a branch ratio just under one is refused} -body {
+    plan_with branch_ratio 0.999
+} -returnCodes error -match glob -result {*branch_ratio must be 1 or more, not 0.999}
+
+test sendel_size-1.24 {a fine range of zero is refused} -body {
+    plan_with fine_pct 0
+} -returnCodes error -match glob -result {*fine_pct must be above 0, not 0}
 
 test sendel_size-1.13 {a value that is not a number is refused} -body {
     plan_with current_ua 42uA
@@ -206,28 +223,38 @@ test sendel_size-2.7 {the fitted coefficients give back the Monte Carlo sigma wi
 # Every W and L that sendel size gives today must stand in the committed
 # schematic, so a schematic left behind by a change of Sendel or its
 # tables fails here.
-test sendel_size-3.1 {the committed delay cell holds the sizes that sendel size gives} -constraints tables -body {
+test sendel_size-3.1 {the committed schematics hold the sizes that sendel size gives} -constraints tables -body {
     set out [file join $scratch stale]
     exec [info nameofexecutable] [file join $root bin sendel] size -tables [file join $root build tables] \
         -out $out [file join $root plans ring.tcl]
-    set sizes [sendel::check::read_sizes [file join $out ring.sizes]]
-    set channel [open [file join $root xschem delay_cell.sch]]
-    set text [read $channel]
-    close $channel
-    set differences {}
-    dict for {name values} [dict get $sizes properties] {
-        if {![regexp "\\{name=$name\\s(\[^\}\]*)\\}" $text -> block]} {
-            lappend differences "$name missing"
-            continue
-        }
-        dict for {property value} $values {
-            if {![regexp -line "^$property=(\\S+)" $block -> found] || $found != $value} {
-                lappend differences "$name $property"
+    set records {}
+    foreach record [dict get [sendel::sizes::read [file join $out ring.sizes]] properties] {
+        lassign $record schematic instance property value
+        dict set records $schematic $instance $property $value
+    }
+    set result {}
+    dict for {schematic instances} $records {
+        set channel [open [file join $root $schematic]]
+        set text [read $channel]
+        close $channel
+        set differences {}
+        set count 0
+        dict for {name values} $instances {
+            if {![regexp "\\{name=$name\\s(\[^\}\]*)\\}" $text -> block]} {
+                lappend differences "$name missing"
+                continue
+            }
+            dict for {property value} $values {
+                incr count
+                if {![regexp -line "^$property=(\\S+)" $block -> found] || $found != $value} {
+                    lappend differences "$name $property"
+                }
             }
         }
+        lappend result $schematic $count $differences
     }
-    list [dict size [dict get $sizes properties]] $differences
-} -result {24 {}}
+    return $result
+} -result {xschem/delay_cell.sch 48 {} xschem/bias.sch 17 {}}
 
 # COMMAND LINE
 

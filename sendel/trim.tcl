@@ -1,0 +1,230 @@
+namespace eval sendel::trim {
+    # BIAS CORE OF xschem/bias.sch
+    variable schematic xschem/bias.sch
+    variable reference_device {1 2}           ;# Mref, W and L
+    variable load_share 0.5                   ;# Mload against Mdiode
+    variable unit {0.84 2}                    ;# every mirror unit on pg, W and L
+    variable units_least 4
+    variable units_most 60
+    variable ratio_tolerance 0.005            ;# of a bit's factor against its ideal
+    variable codes 8
+}
+
+# RING AT A FIXED CURRENT
+
+# Free-running frequency (Hz) of the ring at one corner and temperature
+# with its main starving devices at a current (uA); every starving device
+# sits at the bias that gives the main ones that current
+proc sendel::trim::frequency {folder design corner temperature wiring current} {
+    set bias {}
+    foreach type {n p} device {nfet_01v8 pfet_01v8} {
+        lassign [dict get $design main $type s] width length
+        set table [sendel::size::table $folder $device $corner $temperature]
+        lappend bias [sendel::size::vgs_for $table $length [expr {$current / $width}]]
+    }
+    set currents [sendel::size::currents $folder $design $corner $temperature {*}$bias]
+    set trips [sendel::size::trips $folder $design $corner $temperature $currents]
+    set capacitance [sendel::size::capacitance $folder $design $corner $temperature $wiring]
+    set phases 16
+    dict get [sendel::size::stage $capacitance $currents $sendel::size::supply $phases $trips] frequency
+}
+
+# The ring's spread of frequency at a fixed current over every corner and
+# temperature of the tables, with the slowest and fastest corner
+proc sendel::trim::ring_spread {folder design wiring current} {
+    set values {}
+    foreach corner $sendel::kit::corners {
+        foreach temperature $sendel::kit::temperatures {
+            dict set values [list $corner $temperature] [frequency $folder $design $corner $temperature $wiring $current]
+        }
+    }
+    set ends [sendel::corners::reduce $values low]
+    set ratio [expr {[dict get $values [dict get $ends fastest]] / [dict get $values [dict get $ends slowest]]}]
+    dict create ratio $ratio ends $ends
+}
+
+# BIAS CORE
+
+# Current (uA) of the resistor branch of the core at tt, 27 C. The core
+# holds the VGS of Mref across the resistor, and Mref carries the share
+# of that current that Mload mirrors, so I = VGS(share I) / R. R is given
+# as a scale of the resistor that gives the plan's reference current at
+# the core's own share.
+proc sendel::trim::core_current {folder reference scale share} {
+    variable reference_device
+    variable load_share
+    lassign $reference_device width length
+    set table [sendel::size::table $folder nfet_01v8 tt $sendel::size::temperature]
+    set resistance [expr {[sendel::size::vgs_for $table $length [expr {$reference * $load_share / $width}]] / $reference}]
+    set current $reference
+    for {set round 0} {$round < 50} {incr round} {
+        set next [expr {[sendel::size::vgs_for $table $length [expr {$current * $share / $width}]] / ($resistance * $scale)}]
+        if {abs($next - $current) < 1e-9 * $current} {
+            return $next
+        }
+        set current $next
+    }
+    error "sendel: the bias core's current does not settle"
+}
+
+# SIZING
+
+# The devices of the starving bias branches: a diode of each type at
+# 1/ratio of the main starving device, NMOS as long as lets it keep the
+# least width
+proc sendel::trim::branches {design ratio} {
+    set result {}
+    foreach type {n p} {
+        lassign [dict get $design main $type s] width length
+        for {set times 1} {$width * $times / $ratio < $sendel::size::least_width - 1e-9} {incr times} {}
+        set branch [list [sendel::size::snap [expr {$width * $times / $ratio}]] [sendel::size::snap [expr {$length * $times}]]]
+        lassign $branch branch_width branch_length
+        dict set result $type [dict create size $branch \
+            ratio [expr {($width / $length) / ($branch_width / $branch_length)}]]
+    }
+    return $result
+}
+
+# Sizes the coarse trim for a step ratio. Bit 2 shorts part of the core's
+# resistor, bit 1 takes a segment off the core's diode and bit 0 adds a
+# segment to the output, so each bit multiplies the current. The VGS of
+# Mref moves with its current, which the resistor split and the diode
+# segment take into account.
+proc sendel::trim::size {plan folder design nominal step} {
+    variable load_share
+    variable units_least
+    variable units_most
+    variable ratio_tolerance
+    variable codes
+    set reference [dict get $plan reference_ua]
+
+    # bit 1, the diode and its segment; Mload is half the diode, so the
+    # diode has an even count
+    set best {}
+    for {set diode $units_least} {$diode <= $units_most} {incr diode 2} {
+        set load [expr {$diode * $load_share}]
+        set with [core_current $folder $reference 1.0 [expr {$load / double($diode)}]]
+        for {set segment 1} {$segment <= $diode} {incr segment} {
+            set without [core_current $folder $reference 1.0 [expr {$load / double($diode + $segment)}]]
+            set factor [expr {($with / $diode) / ($without / ($diode + $segment))}]
+            set error [expr {abs($factor / ($step * $step) - 1)}]
+            if {$best eq {} || $error < [dict get $best error] - 1e-12} {
+                set best [dict create diode $diode segment $segment factor $factor error $error]
+            }
+        }
+        if {[dict get $best error] <= $ratio_tolerance} {
+            break
+        }
+    }
+    dict with best {
+        set diode_units $diode
+        set diode_segment $segment
+        set bit1 $factor
+    }
+    set share [expr {$diode_units * $load_share / double($diode_units)}]
+
+    # bit 2, the resistor split: the whole resistor over its top part
+    set low 1.0
+    set high 4.0
+    set target [expr {pow($step, 4)}]
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        set factor [expr {[core_current $folder $reference [expr {1.0 / $middle}] $share] / $reference}]
+        if {$factor < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set split [expr {($low + $high) / 2}]
+    set total [dict get $plan resistor_um]
+    set top [sendel::size::snap [expr {$total / $split}]]
+    set bottom [sendel::size::snap [expr {$total - $top}]]
+    set bit2 [expr {[core_current $folder $reference [expr {$top / $total}] $share] / $reference}]
+
+    # starving bias branches
+    set branches [branches $design [dict get $plan branch_ratio]]
+    set gain [dict get $branches n ratio]
+
+    # bit 0, the output and its segment: the segment as near its ideal
+    # share as the counts allow, then the output whose middle code gives
+    # the nominal current
+    set best {}
+    for {set output $units_least} {$output <= $units_most} {incr output} {
+        set segment [expr {max(1, round($output * ($step - 1)))}]
+        set bit0 [expr {($output + $segment) / double($output)}]
+        set error [expr {abs($bit0 / $step - 1)}]
+        set low_code [expr {$gain * $reference * $output / ($diode_units + $diode_segment)}]
+        set middle [expr {$low_code * sqrt($bit0 * $bit1 * $bit2)}]
+        set level [expr {abs(log($middle / $nominal)) / log($step)}]
+        set candidate [dict create output $output segment $segment bit0 $bit0 error $error level $level]
+        if {$error > $ratio_tolerance} {
+            continue
+        }
+        if {$best eq {} || $level < [dict get $best level]} {
+            set best $candidate
+        }
+    }
+    if {$best eq {}} {
+        error "sendel: no output of $units_least to $units_most units gives a step of [format %.4f $step] within [expr {$ratio_tolerance * 100}]%"
+    }
+    set output_units [dict get $best output]
+    set output_segment [dict get $best segment]
+    set bit0 [dict get $best bit0]
+
+    # main starving current at tt of every code
+    set currents {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set b0 [expr {$code & 1}]
+        set b1 [expr {($code >> 1) & 1}]
+        set b2 [expr {($code >> 2) & 1}]
+        set diode [expr {$diode_units + ($b1 ? 0 : $diode_segment)}]
+        set core [core_current $folder $reference [expr {$b2 ? $top / $total : 1.0}] [expr {$diode_units * $load_share / double($diode)}]]
+        lappend currents [expr {$gain * $core * ($output_units + $b0 * $output_segment) / $diode}]
+    }
+    dict create diode $diode_units diode_segment $diode_segment load [expr {int($diode_units * $load_share)}] \
+        output $output_units output_segment $output_segment top $top bottom $bottom \
+        factors [list $bit0 $bit1 $bit2] branches $branches currents $currents
+}
+
+# The trim's predicted free-running frequency (Hz) of every code at tt,
+# 27 C, and the largest ratio of adjacent codes
+proc sendel::trim::frequencies {folder design wiring currents} {
+    set result {}
+    foreach current $currents {
+        lappend result [frequency $folder $design tt $sendel::size::temperature $wiring $current]
+    }
+    dict create mhz [lmap value $result {expr {$value / 1e6}}] largest [largest_step $result]
+}
+
+# the largest ratio of a value to the one before it
+proc sendel::trim::largest_step {values} {
+    if {[llength $values] < 2} {
+        error "sendel: a step needs two values, not [llength $values]"
+    }
+    set largest {}
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        if {$low <= 0} {
+            error "sendel: a step from [format %g $low] has no ratio"
+        }
+        set ratio [expr {$high / double($low)}]
+        if {$largest eq {} || $ratio > $largest} {
+            set largest $ratio
+        }
+    }
+    return $largest
+}
+
+# property records of the bias schematic, as {instance property value}
+proc sendel::trim::properties {trim} {
+    set records {}
+    foreach {instance key} {Mdiode diode Mdiode_seg diode_segment Mload load Mout output Mout_seg output_segment} {
+        lappend records [list $instance mult [dict get $trim $key]]
+    }
+    lappend records [list Rtop L [format %g [dict get $trim top]]] [list Rbottom L [format %g [dict get $trim bottom]]]
+    foreach {instance type} {Mvbn n Mcopy n Mboost_copy n Mvbp p Mboost_diode p} {
+        lassign [dict get $trim branches $type size] width length
+        lappend records [list $instance W [format %g $width]] [list $instance L [format %g $length]]
+    }
+    return $records
+}

@@ -20,7 +20,11 @@ A plan is a Tcl file of one key and one value a line. It is read as data and nev
 | wiring_ff | fF | 0 or more | 8, the wiring held on each phase node |
 | sigma_pct | % of a step | above 0 | 1.2, the binding target per interval |
 | stretch_sigma_pct | % of a step | above 0 | 0.5, for the -30 dBc stretch row |
-| bias_spread | ratio | 1 or more | 1.35, a current set by an xhigh_po resistor |
+| bias_spread | ratio | 1 or more | 1.35, a current set by a poly resistor over its corners |
+| reference_ua | uA | above 0 | 1.0, the bias core's current at tt with trim2 low (multiplier notes) |
+| resistor_um | um | above 0 | 630, the core's resistor, Rtop and Rbottom together |
+| branch_ratio | | 1 or more | 4, the main starving current over the current of each diode branch |
+| fine_pct | % | above 0 | 10, the tracking loop's planned fine range, plus or minus |
 | corners | | kit corners, tt among them | tt ss ff |
 
 ## Cell equations
@@ -51,7 +55,15 @@ Every stage's switch has L = 0.3 um, and the auxiliary switch is half the main o
 
 The starving devices of a type share one length, so that each stage's strip of the layout stays as short as its switch allows, and take their shares by width: the auxiliary device half of the main one and the cross-coupled device 0.45 of it (the coupling of 0.3 of the main and auxiliary stages together). The main device is as narrow as lets it carry the top operating current at the worst corner and temperature of the tables with a VGS of 1.41 V (the 1.71 V low supply less 0.3 V for the bias branch), and no narrower than 0.93 um, so that the cross-coupled device keeps 0.42 um. The top operating current is the nominal current scaled by the ring's largest node capacitance over the corners and raised by one coarse step for the fine range. The codes above it only serve the calibration, where a short bias slows the ring and so cannot make it pick a wrong code.
 
-The coarse range is the ring's spread over the 15 tables at a fixed current times the plan's bias spread, with one step of overlap, and never less than 2.6:1. The ring's spread at a fixed current comes from the node capacitance alone, 1.044:1, so the floor of 2.6:1 sets the range. Its eight codes have equal ratios of 1.146, and the tracking loop's fine range must exceed 7.3%.
+The coarse range is the ring's spread of frequency at the nominal current over the 15 tables, times the plan's bias spread, with one step of overlap, and never less than 2.6:1. The frequency at a fixed current comes from the stage equations above with every starving device at the bias that gives the main ones that current. For the sized ring it spreads 1.133:1 (slowest at ss, 125 C, fastest at sf, -40 C), so the floor of 2.6:1 sets the range. Its eight codes have equal ratios of 1.146. The top operating current still scales with the spread of the node capacitance (1.044:1), which is how the starving devices were sized.
+
+The trim mirror of the bias (multiplier notes, Coarse trim) is sized for that step. Bit 0 adds a segment to the output mirror, bit 1 takes a segment off the core's diode and bit 2 shorts part of the core's resistor, so each bit multiplies the current by r, r^2 and r^4. The mirrors are counted in lvt units of 0.84/2 um. The core's current is I = VGS(share of I) / R, with VGS of its reference device (1/2 um) from the tt table and R taken so that the core carries the plan's reference current; bits 1 and 2 change the share or R, and so VGS, which the sizing takes into account:
+
+- bit 1: the fewest even diode units, from 4, whose best segment count gives a factor within 0.5% of r^2
+- bit 2: the resistor split, found by bisection, whose factor is r^4
+- bit 0: among output counts of 4 to 60 units whose segment (the nearest count to r - 1 of the output) gives a factor within 0.5% of r, the one whose middle code (3.5) lands nearest the nominal current
+
+The diode branches are 1/branch_ratio of the main starving devices: the PMOS one at the same length, the NMOS one twice as long, because a quarter of its width would be under the least width. Sendel then predicts the free-running frequency of every code at tt, and refuses a plan whose fine range is not more than half the largest step of those frequencies. The sizes file carries the bias schematic's properties and `trim` records (ratio, step, fine range, target and the predicted frequency of each code), which the coverage study reads.
 
 Sizes are rounded to 0.01 um, and every figure of the report is computed again from the rounded sizes.
 
