@@ -10,8 +10,8 @@ namespace eval sendel::check {
 
 # SIZES FILE
 
-# The plan, the bias and the sized properties (instance to property to
-# value) of a sizes file
+# The plan, the bias and the sized properties of the delay cell (instance
+# to property to value) of a sizes file; the ring's netlist holds no other
 proc sendel::check::read_sizes {path} {
     set sizes [sendel::sizes::read $path]
     if {[dict get $sizes plan] eq {}} {
@@ -25,7 +25,9 @@ proc sendel::check::read_sizes {path} {
     set properties {}
     foreach record [dict get $sizes properties] {
         lassign $record schematic instance property value
-        dict set properties $instance $property $value
+        if {$schematic eq $sendel::size::schematic} {
+            dict set properties $instance $property $value
+        }
     }
     dict set sizes properties $properties
 }

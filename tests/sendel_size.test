@@ -328,6 +328,13 @@ test sendel_size-4.5 {a sizes file with an unknown record or without the bias fa
         [catch {sendel::check::read_sizes [file join $cases check sizes_no_bias.sizes]} two] $two
 } -match glob -result {1 {*line 3: unknown record 'width'} 1 {*gives no bias current_ua}}
 
+# The ring's sizes file also sizes the bias, which the ring's netlist does
+# not hold, so the check reads the delay cell's properties alone
+test sendel_size-4.9 {the check reads the delay cell's sizes alone from a sizes file that also sizes the bias} -constraints tables -body {
+    set properties [dict get [sendel::check::read_sizes [file join $root build sizes ring.sizes]] properties]
+    list [dict size $properties] [dict exists $properties Mmainp_ps] [dict exists $properties Mdiode]
+} -result {24 1 0}
+
 test sendel_size-4.6 {a netlist that does not hold the sizes fails, naming the device} -body {
     set netlist [file join $cases check netlist_small.spice]
     list [catch {sendel::check::compare_netlist $netlist {Mmainp_ps {W 4.55 L 1.85} Mmainp_pw {W 0.63 L 0.3}}}] \
