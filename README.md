@@ -45,7 +45,7 @@ To resize the delay cell and the trim after a change of the plan or the tables: 
 | `make tables` | Sendel's 30 device tables and the mismatch tables under build/tables |
 | `make sizes` | `sendel size plans/ring.tcl`: build/sizes/ring.sizes and the report build/sizes/ring.md |
 | `make check-prediction` | the ring schematic at tt, ss and ff against Sendel's prediction, within 15% |
-| `make trim-study` | the trim sweep on the multiplier's schematic at the 35 corners, reduced into reports/trim.md (about 50 minutes on 8 cores, not run in CI) |
+| `make trim-study` | the trim sweep on the multiplier's schematic at the 35 corners, reduced into reports/trim.md (about 35 minutes on 8 cores, not run in CI) |
 | `make signoff` | the sign-off run alone |
 | `make unit` | the measurement, table reader, sizing, trim study and write-back tests alone, in seconds |
 | `make time-ring` | one 57-reference-cycle transient of the extracted ring, for the CI budget |
