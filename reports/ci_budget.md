@@ -1,30 +1,36 @@
 # CI budget
 
-The plan's budget allows at most 35 s of CPU for a 57-reference-cycle lock run, 60 s at the very most in CI, and a whole CI run of 60 minutes on 2 cores. This report holds the measured times of the latest landing, with the Sendel tables and the sizing step.
+The plan's budget allows at most 35 s of CPU for a 57-reference-cycle lock run, 60 s at the very most in CI, and a whole CI run of 60 minutes on 2 cores. This report holds the measured times of the latest landing, the bias generator and coarse trim of the multiplier.
 
 ## CI run of this landing
 
-Measured on a clean clone of commit 2b534bc (the Sendel sizing landing) with an empty HOME and the run held to two cores:
+Measured on a clean clone of commit bcc0121 (the bias and coarse trim landing) with an empty HOME, on all 8 cores of the machine:
 
 ```
-git clone <main> ci && cd ci && HOME=$(mktemp -d) taskset -c 0,1 bash -c 'time bash .ci/run'
+git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'
 ```
 
-It ended with `203 passed, 0 failed` and `SIGNOFF OPEN`, in 13 min 50 s of wall time and 22 min 45 s of user CPU. The stage times come from the file times of the run and from the signoff output.
+It ended with `253 passed, 0 failed` and `SIGNOFF OPEN`, in 13 min 45 s of wall time and 57 min 26 s of user CPU. The stage times come from the file times of the run and from the signoff output.
 
-| stage | wall time on 2 cores |
+| stage | wall time on 8 cores |
 |---|---|
-| Sendel tables (`make tables`), 32 ngspice runs | 115 s |
-| sizes, netlists and layouts | 3 s |
-| tests before the prediction check (coupling runs, Sendel's second simulation, measurement, sizing and write-back tests) | about 40 s |
-| prediction check (`make check-prediction`), three schematic runs | 43 s |
-| remaining tests | about 30 s |
-| signoff drc, lvs and pex of both cells | 10 s (6, 2 and 2 s) |
-| signoff spec: ring bench at 35 corners and 40 mismatch samples, restart bench at 4 stop phases, wiring sum | 454 s |
-| signoff faults: the prediction check on a clean and on a faulted copy | 142 s |
-| total | 13 min 50 s |
+| Sendel tables, sizes, netlists and layouts | 1 min 32 s |
+| tests before the signoff run (among them the prediction check and tests/bias_start.test) | about 2 min 30 s |
+| signoff drc, lvs and pex of the delay cell and the ring | 8 s |
+| signoff spec: the ring's rows as before, the trim sweep at tt (8 runs) and the bias start-up at 35 corners from enable and from the supply (70 runs) | 322 s |
+| signoff faults: the prediction check on a clean and on a faulted copy | 252 s |
+| total | 13 min 45 s |
 
-The landing before this one (commit 53cc4fe, the Sendel tables) took 9 min 28 s. The prediction check and its planted fault add about three minutes. The check runs three transients where the plan counted 15, within its line of 5 CPU minutes, and the fault runs the check twice more inside signoff. `sendel size` itself takes about 2 s. The ring bench took as long as before (452 s), though the sized ring runs at 44 MHz instead of 39 MHz.
+Projected on 2 cores from the user CPU, the run takes about 30 minutes, inside the 60 minutes. The landing adds these runs to CI:
+
+| bench | runs in CI | netlist and devices | CPU a run |
+|---|---|---|---|
+| trim sweep (benches/trim_sweep.sp), 1.3 us at 200 ps | 8, at tt | multiplier schematic: ring 226, bias 41 MOS and 2 resistors, 16 wiring capacitors of the bench | about 54 s |
+| bias start-up (benches/bias_start.sp), 3 us at 1 ns | 70 in signoff and 70 more in tests/bias_start.test, and 1 on the patched copy | bias schematic alone with the ring's gate load as two capacitors | about 2 s |
+
+So the trim sweep adds about 7 CPU minutes and the bias start-up about 5. The coverage study (`make trim-study`, 280 trim sweep runs) is not part of CI. It took 29 min 26 s on 8 cores and 202 CPU minutes (reports/trim.md).
+
+The landing before this one (commit 2b534bc, the Sendel sizing) took 13 min 50 s held to two cores, with 22 min 45 s of user CPU.
 
 ## Timing of one run
 

@@ -68,7 +68,7 @@ The coarse range is 2.6:1 in steps of 1.146, the floor that the plan sets for a 
 
 The diode branches run at a quarter of the starving current, so `vbp`, which carries about 2.9 pF of PMOS starving gate, would take about 1.6 us to fall from vdd to its operating point on the branch's 2.3 uA, and its small-signal time constant is about 0.19 us. While a window after `enable` lasts, seven more copies of both halves of the `vbp` branch (Mboost_copy and Mboost_diode, 7 units each) are switched in, so the branch charges `vbp` eight times faster towards the same voltage. The switches sit at the drains, where their resistance does not move the copies' VGS; with them at the sources the boosted `vbp` settled about 35 mV below its operating point.
 
-The window is a capacitor (Mwin_cap, 3.5/3.5 um) charged from `pg` by one lvt unit, followed by three inverters, so that both switches open on sharp complementary edges. At tt it lasts about 0.5 us, and 0.4 to 0.67 us at ss, -40 C and ff, 125 C. Once the first inverter has switched, Mwin_hold pulls the capacitor to the supply. Without it the capacitor crept towards the supply on the unit's tail current, against the leakage of its reset device at hot corners, and the first inverter drew up to 0.6 uA of crowbar current for microseconds after the window. A first window of 0.2 us ended before `vbp` had settled and left it 20 mV below its operating point. When the boost ends, `vbp` steps up by about 4.5 mV and then returns with the branch's own time constant, so at tt the ring's frequency is within 0.3% of its final value 0.9 us after `enable`, where the trim sweep starts measuring. The tracking loop takes up what remains.
+The window is a capacitor (Mwin_cap, 3.5/3.5 um) charged from `pg` by one lvt unit, followed by three inverters, so that both switches open on sharp complementary edges. At tt it lasts about 0.5 us, and 0.4 to 0.67 us at ss, -40 C and ff, 125 C. Once the first inverter has switched, Mwin_hold pulls the capacitor to the supply. Without it the capacitor crept towards the supply on the unit's tail current, against the leakage of its reset device at hot corners, and the first inverter drew up to 0.6 uA of crowbar current for microseconds after the window. A coverage run made before Mwin_hold was added found the lowest codes up to 7% slow at the hot corners (reports/trim.md holds the run with it). A first window of 0.2 us ended before `vbp` had settled and left it 20 mV below its operating point. When the boost ends, `vbp` steps up by about 4.5 mV and then returns with the branch's own time constant, so at tt the ring's frequency is within 0.3% of its final value 0.9 us after `enable`, where the trim sweep starts measuring. The tracking loop takes up what remains.
 
 ## Start-up from enable and from the supply
 
