@@ -426,10 +426,10 @@ proc sendel::size::capacitance_trim {folder design wiring spread} {
 # The coarse trim ratio from the product of the ring's spread of frequency
 # at a fixed current over the corners and the bias spread, with one step
 # of overlap and never below the floor
-proc sendel::size::trim {folder design wiring current spread} {
+proc sendel::size::trim {folder design wiring phases current spread} {
     variable trim_floor
     variable trim_overlap
-    set ring [sendel::trim::ring_spread $folder $design $wiring $current]
+    set ring [sendel::trim::ring_spread $folder $design $wiring $phases $current]
     set needed [expr {[dict get $ring ratio] * $spread * $trim_overlap}]
     dict create ring [dict get $ring ratio] needed $needed ratio [expr {max($trim_floor, $needed)}] ends [dict get $ring ends]
 }
@@ -570,10 +570,10 @@ proc sendel::size::evaluate {plan folder design} {
     set capacitance [capacitance $folder $design tt $temperature $wiring]
     set nominal [nominal_current $folder $design $capacitance $delay]
     lassign [bias $folder $design $nominal] vbn vsg
-    set trim [trim $folder $design $wiring $nominal [dict get $plan bias_spread]]
+    set trim [trim $folder $design $wiring $phases $nominal [dict get $plan bias_spread]]
     set step [expr {pow([dict get $trim ratio], 1.0 / ($trim_codes - 1))}]
     set mirror [sendel::trim::size $plan $folder $design $nominal $step]
-    set predicted [sendel::trim::frequencies $folder $design $wiring [dict get $mirror currents]]
+    set predicted [sendel::trim::frequencies $folder $design $wiring $phases [dict get $mirror currents]]
     set half [expr {50 * ([dict get $predicted largest] - 1)}]
     if {[dict get $plan fine_pct] <= $half} {
         error [format "sendel: the plan's fine range of %g%% is not more than half the largest step of the trim (%.2f%%)" \

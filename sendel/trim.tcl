@@ -12,10 +12,10 @@ namespace eval sendel::trim {
 
 # RING AT A FIXED CURRENT
 
-# Free-running frequency (Hz) of the ring at one corner and temperature
-# with its main starving devices at a current (uA); every starving device
-# sits at the bias that gives the main ones that current
-proc sendel::trim::frequency {folder design corner temperature wiring current} {
+# Free-running frequency (Hz) of a ring of $phases stages at one corner and
+# temperature with its main starving devices at a current (uA); every
+# starving device sits at the bias that gives the main ones that current
+proc sendel::trim::frequency {folder design corner temperature wiring phases current} {
     set bias {}
     foreach type {n p} device {nfet_01v8 pfet_01v8} {
         lassign [dict get $design main $type s] width length
@@ -25,17 +25,16 @@ proc sendel::trim::frequency {folder design corner temperature wiring current} {
     set currents [sendel::size::currents $folder $design $corner $temperature {*}$bias]
     set trips [sendel::size::trips $folder $design $corner $temperature $currents]
     set capacitance [sendel::size::capacitance $folder $design $corner $temperature $wiring]
-    set phases 16
     dict get [sendel::size::stage $capacitance $currents $sendel::size::supply $phases $trips] frequency
 }
 
 # The ring's spread of frequency at a fixed current over every corner and
 # temperature of the tables, with the slowest and fastest corner
-proc sendel::trim::ring_spread {folder design wiring current} {
+proc sendel::trim::ring_spread {folder design wiring phases current} {
     set values {}
     foreach corner $sendel::kit::corners {
         foreach temperature $sendel::kit::temperatures {
-            dict set values [list $corner $temperature] [frequency $folder $design $corner $temperature $wiring $current]
+            dict set values [list $corner $temperature] [frequency $folder $design $corner $temperature $wiring $phases $current]
         }
     }
     set ends [sendel::corners::reduce $values low]
@@ -116,20 +115,23 @@ proc sendel::trim::size {plan folder design nominal step} {
             break
         }
     }
-    dict with best {
-        set diode_units $diode
-        set diode_segment $segment
-        set bit1 $factor
+    if {[dict get $best error] > $ratio_tolerance} {
+        error "sendel: no diode of $units_least to $units_most units gives a factor of [format %.4f [expr {$step * $step}]] within [expr {$ratio_tolerance * 100}]%"
     }
-    set share [expr {$diode_units * $load_share / double($diode_units)}]
+    set diode_units [dict get $best diode]
+    set diode_segment [dict get $best segment]
+    set bit1 [dict get $best factor]
 
     # bit 2, the resistor split: the whole resistor over its top part
     set low 1.0
     set high 4.0
     set target [expr {pow($step, 4)}]
+    if {[core_current $folder $reference [expr {1.0 / $high}] $load_share] / $reference < $target} {
+        error "sendel: a quarter of the core's resistor does not raise its current by [format %.4f $target]"
+    }
     for {set i 0} {$i < 60} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        set factor [expr {[core_current $folder $reference [expr {1.0 / $middle}] $share] / $reference}]
+        set factor [expr {[core_current $folder $reference [expr {1.0 / $middle}] $load_share] / $reference}]
         if {$factor < $target} {
             set low $middle
         } else {
@@ -140,7 +142,7 @@ proc sendel::trim::size {plan folder design nominal step} {
     set total [dict get $plan resistor_um]
     set top [sendel::size::snap [expr {$total / $split}]]
     set bottom [sendel::size::snap [expr {$total - $top}]]
-    set bit2 [expr {[core_current $folder $reference [expr {$top / $total}] $share] / $reference}]
+    set bit2 [expr {[core_current $folder $reference [expr {$top / $total}] $load_share] / $reference}]
 
     # starving bias branches
     set branches [branches $design [dict get $plan branch_ratio]]
@@ -189,10 +191,10 @@ proc sendel::trim::size {plan folder design nominal step} {
 
 # The trim's predicted free-running frequency (Hz) of every code at tt,
 # 27 C, and the largest ratio of adjacent codes
-proc sendel::trim::frequencies {folder design wiring currents} {
+proc sendel::trim::frequencies {folder design wiring phases currents} {
     set result {}
     foreach current $currents {
-        lappend result [frequency $folder $design tt $sendel::size::temperature $wiring $current]
+        lappend result [frequency $folder $design tt $sendel::size::temperature $wiring $phases $current]
     }
     dict create mhz [lmap value $result {expr {$value / 1e6}}] largest [largest_step $result]
 }
