@@ -21,7 +21,7 @@ It ended with `253 passed, 0 failed` and `SIGNOFF OPEN`, in 13 min 45 s of wall 
 | signoff faults: the prediction check on a clean and on a faulted copy | 252 s |
 | total | 13 min 45 s |
 
-Projected on 2 cores from the user CPU, the run takes about 30 minutes, inside the 60 minutes. The landing adds these runs to CI:
+Projected on 2 cores from the user CPU, the run takes about 30 minutes, inside the 60 minutes. A run of commit 60b358e held to two cores (`taskset -c 0,1`) also ended with `253 passed, 0 failed` and `SIGNOFF OPEN`, with 52 min 46 s of user CPU, but another CI run shared its two cores for its first 36 minutes, so its wall time of 48 min 26 s is not used here. The landing adds these runs to CI:
 
 | bench | runs in CI | netlist and devices | CPU a run |
 |---|---|---|---|
