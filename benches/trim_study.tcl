@@ -172,15 +172,7 @@ proc trimstudy::reduce {values trim} {
         }
         set error [expr {100.0 * (double([lindex $frequencies $best]) / $target - 1)}]
 
-        # largest step
-        set step 0.0
-        for {set code 0} {$code < $codes - 1} {incr code} {
-            set ratio [expr {double([lindex $frequencies $code+1]) / [lindex $frequencies $code]}]
-            if {$ratio > $step} {
-                set step $ratio
-                set stepCode $code
-            }
-        }
+        lassign [sendel::trim::largest_step $frequencies] step stepCode
 
         set span [expr {double([lindex $frequencies end]) / [lindex $frequencies 0]}]
         set current [lindex [dict get $data current] $best]

@@ -740,8 +740,10 @@ proc sendel::size::write_report {path result {stretch {}}} {
         [format "| 2 | shorts the bottom of the core's resistor | %g um over %g um | %.4f, %.4f |" [dict get $mirror bottom] \
             [dict get $mirror top] $bit2 [expr {pow($step, 4)}]] "" \
         "| code | main starving current at tt (uA) | predicted frequency at tt (MHz) |" "|---|---|---|"
-    foreach current [dict get $mirror currents] frequency [dict get $result predicted mhz] code {0 1 2 3 4 5 6 7} {
+    set code 0
+    foreach current [dict get $mirror currents] frequency [dict get $result predicted mhz] {
         lappend lines [format "| %d | %.3f | %.3f |" $code $current $frequency]
+        incr code
     }
     lappend lines "" "Starving bias branches at 1/[format %g [dict get $plan branch_ratio]] of the main starving current:"
     foreach type {n p} name {NMOS PMOS} {

@@ -27,17 +27,11 @@ proc sendel::sizes::read {path} {
                 }
                 set plan [lindex $words 1]
             }
-            bias {
+            bias - trim {
                 if {[llength $words] != 3 || ![string is double -strict [lindex $words 2]]} {
-                    error "sendel: $path line $number: expected bias NAME NUMBER"
+                    error "sendel: $path line $number: expected $record NAME NUMBER"
                 }
-                dict set bias [lindex $words 1] [lindex $words 2]
-            }
-            trim {
-                if {[llength $words] != 3 || ![string is double -strict [lindex $words 2]]} {
-                    error "sendel: $path line $number: expected trim NAME NUMBER"
-                }
-                dict set trim [lindex $words 1] [lindex $words 2]
+                dict set $record [lindex $words 1] [lindex $words 2]
             }
             property {
                 if {[llength $words] != 5} {

@@ -196,23 +196,26 @@ proc sendel::trim::frequencies {folder design wiring phases currents} {
     foreach current $currents {
         lappend result [frequency $folder $design tt $sendel::size::temperature $wiring $phases $current]
     }
-    dict create mhz [lmap value $result {expr {$value / 1e6}}] largest [largest_step $result]
+    dict create mhz [lmap value $result {expr {$value / 1e6}}] largest [lindex [largest_step $result] 0]
 }
 
-# the largest ratio of a value to the one before it
+# The largest ratio of a value to the one before it, and the index of the
+# value it starts from
 proc sendel::trim::largest_step {values} {
     if {[llength $values] < 2} {
         error "sendel: a step needs two values, not [llength $values]"
     }
     set largest {}
+    set index 0
     foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
         if {$low <= 0} {
             error "sendel: a step from [format %g $low] has no ratio"
         }
         set ratio [expr {$high / double($low)}]
-        if {$largest eq {} || $ratio > $largest} {
-            set largest $ratio
+        if {$largest eq {} || $ratio > [lindex $largest 0]} {
+            set largest [list $ratio $index]
         }
+        incr index
     }
     return $largest
 }

@@ -296,6 +296,39 @@ test sendel_size-5.4 {a sigma target that no switch within the search meets is r
     run_sendel size -out [file join $scratch sigma] [ring_plan_with sigma_pct 0.5]
 } -match glob -result {1 {sendel: no switch widths up to 2.1 um meet 0.5% a step*}}
 
+# COARSE TRIM
+
+test sendel_size-5.5 {each bit of the sized trim is within 0.5% of its ideal factor} -constraints tables -body {
+    set plan [sendel::plan::read [file join $root plans ring.tcl]]
+    set result [sendel::size::evaluate $plan [file join $root build tables] [sendel::check::design \
+        [dict get [sendel::check::read_sizes [file join $root build sizes ring.sizes]] properties]]]
+    set step [dict get $result step]
+    set errors {}
+    foreach factor [dict get $result mirror factors] ideal [list $step [expr {$step ** 2}] [expr {$step ** 4}]] {
+        lappend errors [expr {abs($factor / $ideal - 1) <= 0.005}]
+    }
+    set currents [dict get $result mirror currents]
+    set steps {}
+    foreach low [lrange $currents 0 end-1] high [lrange $currents 1 end] {
+        lappend steps [expr {abs($high / $low / $step - 1) <= 0.01}]
+    }
+    list $errors $steps
+} -result {{1 1 1} {1 1 1 1 1 1 1}}
+
+# The fine range must exceed half the largest step of the predicted
+# frequencies; the test reads that step from the sizes the ring's plan gives
+test sendel_size-5.6 {a fine range just under half the largest step is refused, one just over accepted} -constraints tables -body {
+    set trim [dict get [sendel::sizes::read [file join $root build sizes ring.sizes]] trim]
+    set frequencies {}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend frequencies [dict get $trim mhz_$code]
+    }
+    set half [expr {50 * ([lindex [sendel::trim::largest_step $frequencies] 0] - 1)}]
+    set out [file join $scratch fine]
+    list [run_sendel size -out $out [ring_plan_with fine_pct [format %.2f [expr {$half - 0.01}]]]] \
+        [lindex [run_sendel size -out $out [ring_plan_with fine_pct [format %.2f [expr {$half + 0.01}]]]] 0]
+} -match glob -result {{1 {sendel: the plan's fine range of * is not more than half the largest step of the trim*}} 0}
+
 # CHECK
 
 test sendel_size-4.1 {a run's frequency and current are read from its log} -body {
