@@ -11,7 +11,7 @@ TABLES = build/tables/pelgrom.tsv
 TABLE_SOURCES = bin/sendel sendel/kit.tcl sendel/pool.tcl sendel/tables.tcl sendel/mismatch.tcl sendel/cli.tcl
 SIZES = build/sizes/ring.sizes
 
-.PHONY: all netlists layouts tables sizes check-prediction trim-study signoff test unit time-ring clean
+.PHONY: all netlists layouts tables sizes check-prediction trim-study lock-study signoff test unit time-ring clean
 
 all: tables netlists layouts sizes
 
@@ -27,7 +27,8 @@ build/netlists/%.spice: xschem/%.sch xschem/delay_cell.sch xschem/delay_cell.sym
 
 # further inputs of the bias and the top
 build/netlists/bias.spice: xschem/bias.sym
-build/netlists/multiplier.spice: xschem/bias.sch xschem/bias.sym xschem/ring.sch xschem/ring.sym
+build/netlists/multiplier.spice: xschem/bias.sch xschem/bias.sym xschem/squarer.sch xschem/squarer.sym \
+	xschem/loop.sch xschem/loop.sym
 
 build/netlists/bench_bias.spice: benches/bench_bias.tcl layout/rules.tcl build/netlists/delay_cell.spice $(SIZES)
 	tclsh benches/bench_bias.tcl build/netlists/delay_cell.spice $(SIZES) > $@
@@ -76,12 +77,19 @@ trim-study: all
 	@for corner in $(CORNERS); do tail -n +2 build/trim/$$corner/spec/values.csv >> build/trim/values.csv; done
 	tclsh benches/trim_study.tcl build/trim/values.csv $(SIZES) reports/trim.md
 
+# the lock bench on the schematic at every corner and every place of the
+# lock rows, reduced into its section of reports/lock.md
+lock-study: all
+	@rm -rf build/lock && mkdir -p build/lock
+	signoff sim signoff/multiplier.toml lock --schematic --out build/lock > build/lock/sim.txt 2>&1 || { cat build/lock/sim.txt; exit 1; }
+	tclsh benches/lock_study.tcl build/lock/spec/values.csv reports/lock.md
+
 signoff: all
 	signoff run signoff/multiplier.toml
 
 unit:
 	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test bench_bias.test sendel.test sendel_size.test sendel_apply.test \
-		sendel_trim.test trim_study.test
+		sendel_trim.test trim_study.test lock_measure.test lock_study.test
 
 # every test file, the whole signoff run among them; the last line counts them
 test: all

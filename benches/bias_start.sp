@@ -13,7 +13,9 @@ etie tie 0 vdd 0 {supply_ramp}
 vstart start_time 0 {tstart}
 
 * BIAS AT TRIM CODE 3
-xdut vdd 0 enable vdd vdd 0 vbp vbn bias
+* vctl tied to vbn holds the fine segment at the middle of its range, as
+* the loop's preset does while inject is low
+xdut vdd 0 enable vdd vdd 0 vbn vbp vbn hold bias
 
 * RING LOADS
 * the ring's starving gates at about 8.3 fF/um2: 352 um2 of PMOS gate on

@@ -32,14 +32,20 @@ that a second review found by reading the plan.
        7e, with e below 0.4%. The injector drives cell 0 through an
        auxiliary stage that every cell has, and the common-mode robustness
        of the cell is judged under injection.
-     - No check exists yet. The delay cell already has the auxiliary stage
-       in every cell, tied to the ring inputs in the ring (delay cell notes,
-       section Circuit). The row ``edge_dnl`` (all 35 corners, after
-       extraction) is in the specification and stays open until the
-       injection and tracking loop step builds the block. That step also
-       adds the run with the loop held open, whose DNL is compared with 7e
-       from the measured trim error, and the injection runs that the known
-       miss ``coupling-1.3`` in ``tests/misses`` waits for.
+     - The multiplier schematic holds the tracking loop (multiplier notes,
+       sections Injection and Tracking loop). Cell 0 is the ring's own delay
+       cell, and inside a window around cell 7's rise a crossbar feeds its
+       inputs from the replica instead of from cell 7, while a mirror dummy
+       takes cell 7's outputs, so no drive is added at cell 0 and every
+       node keeps a ring node's load. The lock bench (``benches/lock.sp``)
+       prints the edge DNL at the 35 corners on the schematic, and the
+       stretch rows ``lock_open_dnl`` and ``lock_open_trim_error`` run it at
+       tt with the loop held at the middle of its fine range by a bench
+       conductance. ``tests/signoff_lock.test`` compares that open-loop DNL
+       with 15e, the share of cell 0 when only the rising half is injected
+       (7e applies where both halves are), and with the closed-loop DNL.
+       ``edge_dnl`` stays open on ``signoff/pending`` until the block is
+       laid out and meets it (reports/lock.md names the corners that miss).
    * - R2
      - high
      - With the plan's 2% delay sigma per cell, cell 0's interval collects
@@ -88,11 +94,17 @@ that a second review found by reading the plan.
      - A phase drift row (at most 10 ps over reference cycles 41 to 56) was
        added at every corner and at both ends of the lock range, and the lock
        time is judged at eight enable phases at tt.
-     - No check exists yet. The rows ``phase_drift``, ``lock_range_drift``
-       and ``lock_cycles_enable_phase`` are in the specification and stay
-       open until the injection and tracking loop step writes the lock
-       bench. That step also adds the synthetic slipping waveform that the
-       drift figure must fail in the measurement tests.
+     - The lock bench prints ``phase_drift_ps`` on the ring's 16 phases,
+       taken on the same edges of cycles 41 and 56 so that an edge sitting on
+       a reference edge cannot switch cycles, and ``lock_cycles`` from the
+       first cycle after which every cycle spans 16 edges within 0.1%.
+       ``tests/lock_measure.test`` runs the arithmetic of
+       ``benches/lock.tcl`` on synthetic edge lists, among them a ring 600
+       ppm fast that stays within 0.1% in every cycle but reads 229 ps of
+       drift, cases just past each limit, and garbled inputs that must
+       fail. The rows ``phase_drift``, ``lock_range_drift`` and
+       ``lock_cycles_enable_phase`` run in CI on the schematic and stay open
+       on ``signoff/pending`` until they are met after layout.
    * - R5
      - high
      - The ring alone spread 1.86:1 over the corners, which left 1.075 for
@@ -146,10 +158,14 @@ that a second review found by reading the plan.
      - The injector takes its timing from the rising edge of ``ref`` only,
        and the ring retimes the second half period. The duty range of 45 to
        55% is part of the specification.
-     - No check exists yet. The rows ``edge_dnl_duty`` and
-       ``reference_spur_duty`` (45% and 55% at tt) are in the specification
-       and stay open until the injection and tracking loop step builds the
-       reference input stage and the lock bench.
+     - Only the rise of ``ref`` reaches the ring. The crossbar takes the
+       replica's outputs into cell 0 inside a window of a quarter period
+       either side of cell 7's rise, so the replica's fall, which follows the
+       fall of ``ref``, lands outside it and the ring times the second half
+       period itself. The rows ``edge_dnl_duty`` and ``reference_spur_duty``
+       (45% and 55% at tt) run the lock bench in CI; the DNL of each is in
+       reports/lock.md. The spur figure is not printed until the combiner
+       step, so ``reference_spur_duty`` stays open.
    * - R8
      - medium
      - The current budget left out the complements in the XOR tree, the

@@ -174,6 +174,35 @@ proc sendel::trim::size {plan folder design nominal step} {
     set output_segment [dict get $best segment]
     set bit0 [dict get $best bit0]
 
+    # fine segment, which the tracking loop steers between the vbn branch
+    # and a sink on the vbp branch, so that only the NMOS starving current
+    # moves; the output gives up half of it, so the middle of the fine
+    # range keeps every code's current. A stage's delay is the mean of its
+    # rising and falling ramps, so the NMOS current alone moves the
+    # frequency by about half its own change, and the segment gives at
+    # least twice fine_pct of NMOS current either way with bit 0 set,
+    # where its share is smallest.
+    set target [expr {2 * [dict get $plan fine_pct] / 100.0}]
+    set fine {}
+    for {set units 2} {$units < 2 * $output_units} {incr units 2} {
+        if {$units / 2.0 / ($output_units + $output_segment) >= $target} {
+            set fine $units
+            break
+        }
+    }
+    if {$fine eq {}} {
+        error "sendel: no fine segment below [expr {2 * $output_units}] units reaches a fine range of [dict get $plan fine_pct]%"
+    }
+
+    # The vbp branch copies the vbn branch and also sinks the steered-off
+    # part of the fine segment, so it carries the output and the whole
+    # segment; its copy devices are weaker by output / (output + fine / 2)
+    # to give it the vbn branch's middle current.
+    set copy_share [expr {double($output_units) / ($output_units + $fine / 2.0)}]
+    lassign [dict get $branches n size] branch_width branch_length
+    dict set branches copy size [list $branch_width [sendel::size::snap [expr {$branch_length / $copy_share}]]]
+    dict set branches copy share $copy_share
+
     # main starving current at tt of every code
     set currents {}
     for {set code 0} {$code < $codes} {incr code} {
@@ -185,7 +214,7 @@ proc sendel::trim::size {plan folder design nominal step} {
         lappend currents [expr {$gain * $core * ($output_units + $b0 * $output_segment) / $diode}]
     }
     dict create diode $diode_units diode_segment $diode_segment load [expr {int($diode_units * $load_share)}] \
-        output $output_units output_segment $output_segment top $top bottom $bottom \
+        output $output_units output_segment $output_segment fine $fine top $top bottom $bottom \
         factors [list $bit0 $bit1 $bit2] branches $branches currents $currents
 }
 
@@ -223,11 +252,12 @@ proc sendel::trim::largest_step {values} {
 # property records of the bias schematic, as {instance property value}
 proc sendel::trim::properties {trim} {
     set records {}
-    foreach {instance key} {Mdiode diode Mdiode_seg diode_segment Mload load Mout output Mout_seg output_segment} {
+    foreach {instance key} {Mdiode diode Mdiode_seg diode_segment Mload load Mout_seg output_segment Mfine fine} {
         lappend records [list $instance mult [dict get $trim $key]]
     }
+    lappend records [list Mout mult [expr {[dict get $trim output] - [dict get $trim fine] / 2}]]
     lappend records [list Rtop L [format %g [dict get $trim top]]] [list Rbottom L [format %g [dict get $trim bottom]]]
-    foreach {instance type} {Mvbn n Mcopy n Mboost_copy n Mvbp p Mboost_diode p} {
+    foreach {instance type} {Mvbn n Mcopy copy Mboost_copy n Msink_d n Msink_c copy Mvbp p Mboost_diode p} {
         lassign [dict get $trim branches $type size] width length
         lappend records [list $instance W [format %g $width]] [list $instance L [format %g $length]]
     }

@@ -12,6 +12,8 @@ T {OUTPUT} 1010 -430 0 0 0.3 0.3 {}
 T {STARVING BIAS BRANCHES} 1270 -430 0 0 0.3 0.3 {}
 T {BOOST WINDOW} 1530 -430 0 0 0.3 0.3 {}
 T {BOOST} 1790 -430 0 0 0.3 0.3 {}
+T {FINE SEGMENT AND STEERING} 2020 -430 0 0 0.3 0.3 {}
+T {LOOP HOLD} 2280 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=Menb_p
 W=0.42
 L=0.15
@@ -414,7 +416,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -360 0 0 {name=Mout
 W=0.84
 L=2
 nf=1
-mult=27
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -484,7 +486,7 @@ C {lab_pin.sym} 1280 -360 0 0 {name=l105 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1320 -360 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -240 0 0 {name=Mcopy
 W=0.47
-L=4
+L=5.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -770,6 +772,132 @@ C {lab_pin.sym} 1840 -30 0 1 {name=l163 sig_type=std_logic lab=bdiode}
 C {lab_pin.sym} 1840 30 0 1 {name=l164 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1800 0 0 0 {name=l165 sig_type=std_logic lab=boost_b}
 C {lab_pin.sym} 1840 0 0 1 {name=l166 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -360 0 0 {name=Mfine
+W=0.84
+L=2
+nf=1
+mult=14
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2070 -390 0 1 {name=l501 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2070 -330 0 1 {name=l502 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 2030 -360 0 0 {name=l503 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2070 -360 0 1 {name=l504 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -240 0 0 {name=Msteer_a
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2070 -270 0 1 {name=l505 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 2070 -210 0 1 {name=l506 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 2030 -240 0 0 {name=l507 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 2070 -240 0 1 {name=l508 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -120 0 0 {name=Msteer_b
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2070 -150 0 1 {name=l509 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 2070 -90 0 1 {name=l510 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2030 -120 0 0 {name=l511 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2070 -120 0 1 {name=l512 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 0 0 0 {name=Msink_d
+W=0.47
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2070 -30 0 1 {name=l513 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 2070 30 0 1 {name=l514 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2030 0 0 0 {name=l515 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 2070 0 0 1 {name=l516 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 120 0 0 {name=Msink_c
+W=0.47
+L=5.04
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2070 90 0 1 {name=l517 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2070 150 0 1 {name=l518 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2030 120 0 0 {name=l519 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 2070 120 0 1 {name=l520 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2310 -360 0 0 {name=Mhold_p
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2330 -390 0 1 {name=l521 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2330 -330 0 1 {name=l522 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2290 -360 0 0 {name=l523 sig_type=std_logic lab=w}
+C {lab_pin.sym} 2330 -360 0 1 {name=l524 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2310 -240 0 0 {name=Mhold_n
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2330 -270 0 1 {name=l525 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2330 -210 0 1 {name=l526 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2290 -240 0 0 {name=l527 sig_type=std_logic lab=w}
+C {lab_pin.sym} 2330 -240 0 1 {name=l528 sig_type=std_logic lab=vss}
 C {iopin.sym} -240 -360 0 0 {name=p167 lab=vdd}
 C {iopin.sym} -240 -330 0 0 {name=p168 lab=vss}
 C {ipin.sym} -240 -300 0 0 {name=p169 lab=enable}
@@ -778,3 +906,5 @@ C {ipin.sym} -240 -240 0 0 {name=p171 lab=trim1}
 C {ipin.sym} -240 -210 0 0 {name=p172 lab=trim2}
 C {opin.sym} -240 -180 0 0 {name=p173 lab=vbp}
 C {opin.sym} -240 -150 0 0 {name=p174 lab=vbn}
+C {ipin.sym} -240 -120 0 0 {name=p175 lab=vctl}
+C {opin.sym} -240 -90 0 0 {name=p176 lab=hold}

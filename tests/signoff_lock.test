@@ -1,0 +1,68 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# HELPERS
+
+# The values of the last signoff run, which signoff.test makes, as a dict
+# from "row|where" to the value; every line parsed, every place once
+proc run_values {} {
+    set path [file join $::root build signoff multiplier spec values.csv]
+    if {![file exists $path]} {
+        error "no signoff run has left $path"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "values.csv starts with \"[lindex $lines 0]\""
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^(\w+),([^,]+),([^,]*),([^,]*),([^,]*)$} $line -> row where value]} {
+            error "values.csv holds the unparsed line \"$line\""
+        }
+        if {[dict exists $values $row|$where]} {
+            error "values.csv gives $row twice at $where"
+        }
+        dict set values $row|$where $value
+    }
+    return $values
+}
+
+proc value_of {values row where} {
+    if {![dict exists $values $row|$where] || ![string is double -strict [dict get $values $row|$where]]} {
+        error "the signoff run gave no value of $row at $where"
+    }
+    dict get $values $row|$where
+}
+
+# OPEN LOOP
+
+# With the loop held open the ring runs at the free-running error e of its
+# code. Only the rising half period is injected, so cell 0's interval takes
+# the error of the fifteen other stages of a period and the DNL is about
+# 15 |e|; an injector of both halves would give 7 |e|.
+test signoff_lock-1.1 {the open-loop DNL at tt is 15 times the printed trim error, within 35%} -body {
+    set values [run_values]
+    set dnl [value_of $values lock_open_dnl {tt loop_open=1}]
+    set error [expr {abs([value_of $values lock_open_trim_error {tt loop_open=1}]) / 100.0}]
+    set expected [expr {15 * $error}]
+    if {abs($dnl / $expected - 1) > 0.35} {
+        error [format "open-loop DNL %.3f against 15e = %.3f and 7e = %.3f" $dnl $expected [expr {7 * $error}]]
+    }
+    return ok
+} -result ok
+
+test signoff_lock-1.2 {the closed loop at tt leaves less DNL than the open loop} -body {
+    set values [run_values]
+    set open [value_of $values lock_open_dnl {tt loop_open=1}]
+    set closed [value_of $values edge_dnl tt]
+    if {$closed >= $open} {
+        error [format "closed-loop DNL %.3f, open-loop %.3f" $closed $open]
+    }
+    return ok
+} -result ok
+
+cleanupTests

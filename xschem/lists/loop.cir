@@ -1,0 +1,76 @@
+.note Reference stage, injection crossbar, phase detector and charge pump of the multiplier.
+.note Only the rise of ref reaches the ring. Inside a window of a quarter period either side of cell 7's rise,
+.note cell 0's inputs take the replica's outputs and the mirror dummy's take cell 7's; outside it they swap back,
+.note so cell 7 and the replica always carry the inputs of one delay cell.
+.pins vdd:inout vss:inout ref:in inject:in hold:in q1:in q3:in q5:in q7:in e7:in qr:in er:in p7:in n7:in rp:in rn:in vbp:in vbn:in xr:out xrb:out m0p:out m0n:out dmp:out dmn:out vctl:out
+* REFERENCE STAGE
+Mref_pa xr ref vdd vdd pfet_01v8 W=0.84 L=0.15
+Mref_pb xr inject vdd vdd pfet_01v8 W=0.84 L=0.15
+Mref_na xr ref ref_m vss nfet_01v8 W=0.84 L=0.15
+Mref_nb ref_m inject vss vss nfet_01v8 W=0.84 L=0.15
+Mrefb_p xrb xr vdd vdd pfet_01v8 W=0.84 L=0.15
+Mrefb_n xrb xr vss vss nfet_01v8 W=0.42 L=0.15
+* RUN
+Minj_p injb inject vdd vdd pfet_01v8 W=0.84 L=0.15
+Minj_n injb inject vss vss nfet_01v8 W=0.42 L=0.15
+Mrun_pa run_m injb vdd vdd pfet_01v8 W=1.68 L=0.15
+Mrun_pb run hold run_m vdd pfet_01v8 W=1.68 L=0.15
+Mrun_na run injb vss vss nfet_01v8 W=0.42 L=0.15
+Mrun_nb run hold vss vss nfet_01v8 W=0.42 L=0.15
+Mrunb_p runb run vdd vdd pfet_01v8 W=0.84 L=0.15
+Mrunb_n runb run vss vss nfet_01v8 W=0.42 L=0.15
+* CROSSBAR WINDOW
+Mwin_pa winb q3 vdd vdd pfet_01v8 W=0.84 L=0.15
+Mwin_pb winb inject vdd vdd pfet_01v8 W=0.84 L=0.15
+Mwin_na winb q3 win_m vss nfet_01v8 W=0.84 L=0.15
+Mwin_nb win_m inject vss vss nfet_01v8 W=0.84 L=0.15
+Mwinv_p win winb vdd vdd pfet_01v8 W=0.84 L=0.15
+Mwinv_n win winb vss vss nfet_01v8 W=0.42 L=0.15
+* CROSSBAR
+Mx0p_rn rp win m0p vss nfet_01v8 W=0.42 L=0.15
+Mx0p_rp rp winb m0p vdd pfet_01v8 W=0.42 L=0.15
+Mx0p_an p7 winb m0p vss nfet_01v8 W=0.42 L=0.15
+Mx0p_ap p7 win m0p vdd pfet_01v8 W=0.42 L=0.15
+Mx0n_rn rn win m0n vss nfet_01v8 W=0.42 L=0.15
+Mx0n_rp rn winb m0n vdd pfet_01v8 W=0.42 L=0.15
+Mx0n_an n7 winb m0n vss nfet_01v8 W=0.42 L=0.15
+Mx0n_ap n7 win m0n vdd pfet_01v8 W=0.42 L=0.15
+Mxdp_an p7 win dmp vss nfet_01v8 W=0.42 L=0.15
+Mxdp_ap p7 winb dmp vdd pfet_01v8 W=0.42 L=0.15
+Mxdp_rn rp winb dmp vss nfet_01v8 W=0.42 L=0.15
+Mxdp_rp rp win dmp vdd pfet_01v8 W=0.42 L=0.15
+Mxdn_an n7 win dmn vss nfet_01v8 W=0.42 L=0.15
+Mxdn_ap n7 winb dmn vdd pfet_01v8 W=0.42 L=0.15
+Mxdn_rn rn winb dmn vss nfet_01v8 W=0.42 L=0.15
+Mxdn_rp rn win dmn vdd pfet_01v8 W=0.42 L=0.15
+* DETECTOR WINDOW
+* two steps either side of cell 7's rise
+Mdet_pa detb q5 vdd vdd pfet_01v8 W=0.84 L=0.15
+Mdet_pb detb q1 vdd vdd pfet_01v8 W=0.84 L=0.15
+Mdet_pc detb run vdd vdd pfet_01v8 W=0.84 L=0.15
+Mdet_na detb q5 det_m1 vss nfet_01v8 W=1.26 L=0.15
+Mdet_nb det_m1 q1 det_m2 vss nfet_01v8 W=1.26 L=0.15
+Mdet_nc det_m2 run vss vss nfet_01v8 W=1.26 L=0.15
+Mdetv_p det detb vdd vdd pfet_01v8 W=0.84 L=0.15
+Mdetv_n det detb vss vss nfet_01v8 W=0.42 L=0.15
+* PHASE DETECTOR
+Mup_pa upb det vdd vdd pfet_01v8 W=0.84 L=0.15
+Mup_pb upb er vdd vdd pfet_01v8 W=0.84 L=0.15
+Mup_pc upb q7 vdd vdd pfet_01v8 W=0.84 L=0.15
+Mup_na upb det up_m1 vss nfet_01v8 W=1.26 L=0.15
+Mup_nb up_m1 er up_m2 vss nfet_01v8 W=1.26 L=0.15
+Mup_nc up_m2 q7 vss vss nfet_01v8 W=1.26 L=0.15
+Mdn_pa dn_m1 detb vdd vdd pfet_01v8 W=2.52 L=0.15
+Mdn_pb dn_m2 e7 dn_m1 vdd pfet_01v8 W=2.52 L=0.15
+Mdn_pc dn qr dn_m2 vdd pfet_01v8 W=2.52 L=0.15
+Mdn_na dn detb vss vss nfet_01v8 W=0.42 L=0.15
+Mdn_nb dn e7 vss vss nfet_01v8 W=0.42 L=0.15
+Mdn_nc dn qr vss vss nfet_01v8 W=0.42 L=0.15
+* CHARGE PUMP
+Mpump_us pump_u upb vdd vdd pfet_01v8 W=0.42 L=0.15
+Mpump_uc vctl vbp pump_u vdd pfet_01v8 W=0.84 L=2
+Mpump_dc vctl vbn pump_d vss nfet_01v8 W=0.42 L=6
+Mpump_ds pump_d dn vss vss nfet_01v8 W=0.42 L=0.15
+* LOOP CAPACITOR AND PRESET
+Mloop_cap vss vctl vss vss nfet_01v8 W=5 L=5
+Mpreset vctl runb vbn vss nfet_01v8 W=0.42 L=0.15

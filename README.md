@@ -17,7 +17,7 @@ To resize the delay cell and the trim after a change of the plan or the tables: 
 
 ## Sign-off
 
-`signoff run signoff/multiplier.toml` judges what make has built: DRC and LVS of both cells, extraction, the specification rows over the 35 corners, the lock files and the planted faults. The multiplier is not laid out, so its trim sweep and bias start-up run on its schematic as stretch rows, and tests/bias_start.test holds the bias start-up to every corner. Only a last line of SIGNOFF PASS means signed off. While rows of the specification are not met, the run ends in SIGNOFF OPEN and every open item is listed, with its reason, in signoff/pending. CI accepts OPEN or PASS and fails on FAIL or ERROR.
+`signoff run signoff/multiplier.toml` judges what make has built: DRC and LVS of both cells, extraction, the specification rows over the 35 corners, the lock files and the planted faults. The multiplier is not laid out, so its lock rows run on its schematic with the lock bench at every corner and stay open, its trim sweep and bias start-up run there as stretch rows, and tests/bias_start.test holds the bias start-up to every corner. Only a last line of SIGNOFF PASS means signed off. While rows of the specification are not met, the run ends in SIGNOFF OPEN and every open item is listed, with its reason, in signoff/pending. CI accepts OPEN or PASS and fails on FAIL or ERROR.
 
 `signoff/multiplier.limits.toml` and `signoff/sensor.limits.toml` are the locked specification and are never edited.
 
@@ -33,7 +33,7 @@ To resize the delay cell and the trim after a change of the plan or the tables: 
 | `benches/` | signoff decks and their measurement scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/notes/` | engineering notes, among them the delay cell's hand calculation |
-| `reports/` | measured figures with the command that made them; `make check-prediction` rewrites its section of reports/prediction.md and `make trim-study` its section of reports/trim.md |
+| `reports/` | measured figures with the command that made them; `make check-prediction` rewrites its section of reports/prediction.md, `make trim-study` its section of reports/trim.md and `make lock-study` its section of reports/lock.md |
 | `tests/` | tcltest files, `faults/` patches applied to copies, `misses` for known misses |
 
 ## Other targets
@@ -46,7 +46,8 @@ To resize the delay cell and the trim after a change of the plan or the tables: 
 | `make sizes` | `sendel size plans/ring.tcl`: build/sizes/ring.sizes and the report build/sizes/ring.md |
 | `make check-prediction` | the ring schematic at tt, ss and ff against Sendel's prediction, within 15% |
 | `make trim-study` | the trim sweep on the multiplier's schematic at the 35 corners, reduced into reports/trim.md (about 35 minutes on 8 cores, not run in CI) |
+| `make lock-study` | the lock bench on the multiplier's schematic at every place of the lock rows, reduced into reports/lock.md (the same runs as the lock rows of the signoff run) |
 | `make signoff` | the sign-off run alone |
-| `make unit` | the measurement, table reader, sizing, trim study and write-back tests alone, in seconds |
+| `make unit` | the measurement, table reader, sizing, trim study, lock measurement, lock study and write-back tests alone, in seconds |
 | `make time-ring` | one 57-reference-cycle transient of the extracted ring, for the CI budget |
 | `make clean` | removes build/ |

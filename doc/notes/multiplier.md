@@ -1,15 +1,17 @@
-# Multiplier: bias generator and coarse trim
+# Multiplier: bias, coarse trim, injection and tracking loop
 
-The multiplier at this step holds the eight-cell ring and the bias generator that starves it, with a 3-bit coarse trim of the starving current. The ring is the one of the delay cell notes, every cell with its auxiliary stage tied to its ring inputs, which is how cell 0 runs while `inject` is low. The reference input stage, the tracking loop, the squaring stages, the combiner and the output buffer come in later steps, so `ref`, `inject` and `out` are not connected inside yet (xschem/multiplier.sch says so on the sheet).
+The multiplier at this step holds the eight-cell ring, the bias generator that starves it with a 3-bit coarse trim, the reference stage with its replica cell, the injection crossbar, nine squaring stages and the tracking loop. The combiner and the output buffer come in the next step, so `out` is not connected inside yet, and the lock figures are read on the ring's 16 phases (xschem/multiplier.sch says so on the sheet).
 
 | port | direction | at this step |
 |---|---|---|
-| vdd, vss | supply | ring and bias |
-| ref | input | not connected inside |
-| enable | input | high runs the bias and releases the ring's clamps, low holds the ring in its reset state with every bias current off |
-| inject | input | not connected inside |
+| vdd, vss | supply | every part |
+| ref | input | its rise times the injection, its fall reaches nothing that the ring sees |
+| enable | input | high runs the bias and releases the clamps of every delay cell, low holds the ring in its reset state with every bias current off |
+| inject | input | high injects the reference and, after the bias's hold, runs the tracking loop; low stops the replica, gives cell 0 the ring's own inputs and holds the loop capacitor at the middle of the fine range |
 | trim[2:0] | input | coarse starving current, code 0 slowest, steps of equal ratio |
 | out | output | not connected inside |
+
+The schematics of this step (xschem/multiplier.sch, loop.sch and squarer.sch) are placed by xschem/draw.py from the device lists in xschem/lists, so a change is made in the list and the sheet is placed again. xschem/bias.sch is edited as a sheet and sized by Sendel.
 
 The bias (xschem/bias.sch) has four parts: a core that makes a reference current, the trim, which scales that current by the code, two diode branches that turn it into the starving gate voltages `vbn` and `vbp`, and a boost that charges `vbp` quickly after `enable` rises.
 
@@ -81,9 +83,80 @@ benches/bias_start.sp starts the bias at trim code 3, loaded with the ring's sta
 
 The settling time is set by the end of the boost and the step it leaves on `vbn` and `vbp`, not by the core, which carries its current within about 80 ns of `enable`. Nine tenths of a microsecond is most of the 40 reference cycles of the lock row, so the injection and tracking loop step must lock while the bias still settles, or the boost must end more cleanly. The same test removes Mkick from a copy of the netlist (tests/faults/bias_no_startup.patch), and the bias then stays off at tt.
 
+## Injection
+
+Cell 0 is an ordinary delay cell of the ring, and the injection adds no stage to it. A crossbar of eight transmission gates (loop.sch) chooses what drives it:
+
+- Inside a window of a quarter period either side of cell 7's rise, the inputs of cell 0 (main and auxiliary stage together) take the outputs of the replica, and the inputs of the mirror dummy take cell 7's outputs.
+- Outside the window the two swap back, so cell 0 takes cell 7's outputs and the dummy takes the replica's.
+
+Cell 7 and the replica therefore always drive the inputs of exactly one delay cell, which is the load of every other phase node, and cell 0 switches like every other cell once the replica and cell 7 switch together. The window is the squared phase of cell 3 (from a quarter period before cell 7's rise to a quarter period after it) gated by `inject`, so with `inject` low cell 0 runs from cell 7 all the time, which is the free-running ring that the calibration measures.
+
+The replica is a delay cell whose inputs come from a NAND of `ref` and `inject` and an inverter, so it gives a ring-like ramp a stage after the rise of `ref`. Its fall follows the fall of `ref`, half a period later, where the crossbar has already handed cell 0 back to cell 7, so the second half period is timed by the ring alone and the duty cycle of `ref` does not reach it. With `inject` low the replica stops.
+
+Inside the window cell 0 follows the replica whatever cell 7 does, so the injection pulls either way, unlike an injector on the auxiliary stage alone. A first prototype that injected only through cell 0's auxiliary stage could hold a ring that ran fast but not one that ran slow, because the main stage, still driven by cell 7, overrode the weaker auxiliary stage. With the crossbar on the whole cell, cell 7's rise comes 16 e steps after the replica's for a free-running error e (cell 0 and the fifteen stages after it), and the loop nulls that time.
+
+The crossbar's gates cost a little. They add the junctions of two transmission gates to cell 7's and the replica's outputs, and the RC of a gate in series with cell 0's inputs. Both slow cell 0's interval by a fixed amount that the loop cannot see, which is part of the DNL at zero error (see Results).
+
+## Tracking loop
+
+The detector compares the rise of cell 7 with the rise of the replica, both squared at the crossing of their two outputs by a squaring stage of the kind that every cell carries (six devices: a cross-coupled PMOS pair on two NMOS inputs and an output inverter). Cell 7's stage takes its inputs the other way round, and the detector uses the internal node of each stage, which switches before its output:
+
+- up (upb low, NAND3) from the replica's early rise until cell 7's late rise, inside a detector window
+- down (NOR3) from cell 7's early rise until the replica's late rise, inside the same window
+
+so each pulse carries a short common overlap and the difference of the two widths is twice the time error, with no dead zone. The detector window runs from the squared phase of cell 5 to that of cell 1, two steps either side of cell 7's rise, which limits a pump pulse to two steps when the ring is far off. The pump has its switches at the rails and its current sources (0.84/2 PMOS on `vbp`, 0.42/6 NMOS on `vbn`, each 0.15 of a main starving device) next to the loop capacitor, an NMOS of 5/5 um on `vctl`.
+
+The loop moves the NMOS starving current only. A fine segment of 14 lvt units on `pg` (Mfine) feeds a PMOS pair: Msteer_b, whose gate is `vbn`, sends its share into the vbn diode, and Msteer_a, whose gate is `vctl`, sends the rest into a diode (Msink_d) whose copy (Msink_c) sinks it from the vbp branch. The vbp branch copies the vbn branch too (Mcopy), so it carries the output and the whole segment whatever `vctl` does, and `vbp` stays put. Both copies are 0.794 of the vbn diode (0.47/5.04 against 0.47/4), so that the vbp branch carries the vbn branch's middle current. The output keeps 20 units, so the middle of the fine range holds every code's current. A first version that steered the segment between the vbn diode and ground moved `vbp` through Mcopy as well, and `vbp`, with 2.9 pF on a 2 uA diode (0.19 us), then lagged the loop by about seven cycles and the loop rang for the whole run.
+
+With `inject` low, or while the bias's `hold` is high, a switch ties `vctl` to `vbn`, the middle of the fine range, and the pump is off. `hold` comes from an inverter (Mhold_p, Mhold_n) on the bias's boost window node, which it crosses before the boost's own inverter does, so the loop starts 0.32 us after `enable` at tt, with the bias nearly settled and the ring already held by the injection. An earlier preset to the core's node `vr` loaded the core with the loop capacitor and delayed its start.
+
+### Hand calculation
+
+| quantity | how | value at tt |
+|---|---|---|
+| time error per free-running error | 16 e steps of 1.587 ns | 25.4 ns x e |
+| net pump charge per cycle | 2 I_p t | |
+| pump current I_p | 0.15 of the main starving current of code 3 (about 9.3 uA) | 1.4 uA |
+| loop capacitor | 25 um2 at about 8.3 fF/um2 | 0.21 pF |
+| fine-range slope K | free-running at code 3, `vctl` forced 0.15 V either side of `vbn` (see below) | 0.69 per volt |
+| loop gain per cycle | 2 I_p x 25.4 ns x K / C | 0.23, a time constant of 4.3 cycles |
+| settling | 29 cycles from the start of the loop at cycle 12 to cycle 41 | e^(-29/4.3), 0.1% of the starting error |
+| largest correction per cycle | a pulse of two steps, 1.4 uA x 3.2 ns / 0.21 pF | 21 mV of `vctl` |
+| ripple | up and down pulses of about 50 ps in lock, 1.4 uA x 50 ps / 0.21 pF | 0.3 mV, about 0.02% of frequency |
+| fine range | NMOS current +/-7 units of 27 (+/-26%, +/-23% with bit 0 set) | -13.7% to +11.6% of frequency at 0.3 V either side |
+
+Sendel sizes the segment (Sendel sizing notes, Sizing procedure) on the rule that the NMOS current alone moves the frequency by about half its own change, since a stage's delay is the mean of its rising and falling ramps. For the plan's fine range of 10% it asks for +/-20% of NMOS current with bit 0 set, which gives 14 units. The schematic moved more than the rule predicts: -13.7% and +11.6% at code 3, against the 9.3% that half the largest coarse step needs (reports/trim.md).
+
+The fine range was measured at tt on the schematic of this step with the preset switch (Mpreset) deleted from a copy of the netlist, free-running at code 3 with `inject` low, and `vctl` forced 0, 0.15 and 0.3 V either side of `vbn` by a bench source; three periods from 0.8 us gave 31.95, 32.91, 37.03, 40.58 and 41.32 MHz. That deck is not committed. With the preset in place a forced `vctl` pulls `vbn` through the switch, which stops the ring below the middle.
+
+## Lock bench
+
+benches/lock.sp is a signoff deck that reads `fref`, `duty` and `enable_phase` (and `loop_open`, for the open-loop run). Its control script runs two transients:
+
+1. Calibration: `inject` low at the middle code 3, `enable` at 20 ns, 0.95 us at a 200 ps step (the trim sweep's step). The free-running frequency over three periods from 0.8 us, after the bias has settled, and the code ratio of the plan (1.1463) give the code nearest the reference, `trim_code`, and the chosen code's free-running error, `trim_error_pct`. The error is computed from the middle code's frequency and the ratio, so away from code 3 it carries the ratio's own error (reports/trim.md gives the measured steps).
+2. Lock: from `enable` low with the bias off, at the chosen code with `inject` high, `enable` rising `enable_phase` of a period after a reference edge, 100 ps ahead of it, then 57 reference cycles at a 100 ps step.
+
+benches/lock.tcl reads the second transient's waveforms and prints the figures of the limits file on the ring's 16 phases (the zero crossings of true minus complement of the eight cells): `lock_cycles`, `frequency_error_ppm`, `phase_drift_ps` (taken on the same 16 edges of cycles 41 and 56), `edge_dnl` over the 256 intervals of cycles 41 to 56, and `supply_current_ua` from cycle 41 to 56. Its arithmetic is tested on synthetic edge lists in tests/lock_measure.test, each figure against a hand calculation. With `loop_open` = 1 a 1 kohm conductance of the bench holds `vctl` at `vbn`, which the pump's 1.4 uA cannot move, so the loop is open at the middle of its fine range.
+
+The lock transient runs at 100 ps and not at the 50 ps that the plan gives the drift and interval rows, because at 50 ps a run costs about 7.3 CPU minutes (0.95 us at 200 ps and 1.56 us at 50 ps on 446 devices) and the 49 lock runs would take the CI run to about an hour on 8 cores. The check of the step against a run four times finer is not made yet, so the drift figures below carry the step's own error, which the plan puts near 10 ps at 100 ps.
+
+## Results
+
+The signoff run of this landing ran the lock bench at every place of the lock rows on the schematic; reports/lock.md holds the table (`make lock-study` makes the same runs and section). In short:
+
+- The frequency error stays under the 1000 ppm row at every corner (25 to 748 ppm) and at both ends of the lock range (95 and 278 ppm), so the ring is held on the reference everywhere.
+- The loop does not settle in time. At tt from enable phase 0 the ring spans 16 edges within 0.1% from cycle 46, and the eight enable phases give 43 to 46 cycles, all past the 40-cycle row. The drift over cycles 41 to 56 is 52 ps at tt and between 0.7 and 174 ps over the corners, 30 of them past 10 ps. The 100 ps step of the lock transient adds its own part, which is not separated yet.
+- The edge DNL on the phases is 0.102 at tt and from 0.096 to 0.948 over the corners, 21 of them past 0.15. The worst interval is nearly always the one into cell 0 (label 7 of the lock bench), which takes what the loop has not removed. The largest values (0.74 to 0.95) are at ss and sf, -40 C, 1.71 V and at the two ss crossing corners, where the loop is still far from its end state at cycle 41.
+- The duty cycle does not reach the ring: at tt the DNL is 0.100 at 45% and 0.123 at 55% duty, against 0.102 at 50%.
+- With the loop held open at tt the calibration picked code 3 at -5.98% and the DNL was 0.838, 15 times the error within 7% (15e = 0.897, 7e = 0.419), as cell 0 takes the error of the fifteen other stages. With the loop closed it was 0.102 (tests/signoff_lock.test).
+- The mean supply current at tt over cycles 41 to 56 is 60.1 uA for everything built so far.
+
+So the injection, the calibration and the loop's direction work, and what misses is the loop's settling: the ring is injection-held within a few cycles, but the loop's correction, which starts 0.32 us after enable, still moves the phases by tens of picoseconds a cycle at cycle 41 at most corners. The loop gain of 0.23 a cycle from the hand calculation would settle within 29 cycles; the runs show slower and, at some corners, ringing settling, so the gain at those corners and the lag of the small `vbp` residue are the next things to measure.
+
 ## Supply current at tt, 27 C, 1.8 V
 
-Measured on the schematic. The bias figures are from a DC operating point of the bias at the code the study picks at tt; the ring is the trim sweep's supply current less the bias.
+Measured on the schematic. The bias figures of the first table are from a DC operating point of the bias at code 2, before the fine segment was added, and the ring is the trim sweep's supply current less the bias.
 
 | part | current | budget line |
 |---|---|---|
@@ -95,6 +168,22 @@ Measured on the schematic. The bias figures are from a DC operating point of the
 | ring at code 2 (37.1 MHz) | 28.0 uA | 34 uA |
 | ring scaled to 39.375 MHz | 29.7 uA | |
 
+With the fine segment, a DC operating point of the bias at code 3 with `vctl` at `vbn` draws 7.22 uA (Mfine 0.98 uA, of which 0.50 uA reaches the sink, vbn diode 2.30 uA, vbp diode 2.19 uA), inside the 8 uA line. The lock bench's `supply_current_ua` is the whole block locked, over cycles 41 to 56 (see Results). The parts of the block share one supply in the schematic, so the split of that current between the replica and mirror dummy (9 uA line with the detector's squaring stage), the reference stage, detector and pump (6 uA line) and the squaring stages (12 uA line) is not measured at this step.
+
 ## Devices and area
 
-The bias has 41 MOS instances and 2 resistors (172 um2 of gate area counting every unit), against the ring's 226 devices. Its area is not drawn yet. The resistor alone takes 630 um by 0.35 um of poly, about 700 um2 as a folded strip, and the devices perhaps as much again, against the line of 2500 um2 for the bias and trim mirror.
+| part | MOS devices | line |
+|---|---|---|
+| ring, 8 delay cells and the enable inverter | 226 | |
+| replica and mirror dummy | 56 | |
+| squaring stages, 8 of the ring and 1 of the replica | 54 | at most 6 a stage |
+| reference stage (NAND and inverter) | 6 | |
+| run logic and `inject` inverter | 8 | |
+| crossbar window and crossbar | 22 | |
+| detector window | 8 | |
+| phase detector (NAND3 and NOR3) | 12 | at most 12 |
+| pump, loop capacitor and preset | 6 | |
+| bias, trim, fine segment and hold | 48 and 2 resistors | |
+| multiplier | 446 and 2 resistors | |
+
+The bias has 172 um2 of gate area counting every unit before the fine segment and its sink (about 30 um2 more). Nothing of this step is laid out, so the area is not measured. The resistor alone takes 630 um by 0.35 um of poly, about 700 um2 as a folded strip, and the bias devices perhaps as much again, against the line of 2500 um2 for the bias and trim mirror. The loop capacitor is 25 um2 of gate, well inside the plan's 1000 um2 for a 1 pF capacitor, because the loop needs only 0.21 pF.

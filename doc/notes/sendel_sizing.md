@@ -63,6 +63,8 @@ The trim mirror of the bias (multiplier notes, Coarse trim) is sized for that st
 - bit 2: the resistor split, found by bisection, whose factor is r^4
 - bit 0: among output counts of 4 to 60 units whose segment (the nearest count to r - 1 of the output) gives a factor within 0.5% of r, the one whose middle code (3.5) lands nearest the nominal current
 
+- fine segment: the tracking loop steers it between the vbn branch and a sink on the vbp branch, so only the NMOS starving current moves. A stage's delay is the mean of its rising and falling ramps, so the NMOS current alone moves the frequency by about half its own change, and the segment is the smallest even count that gives twice the plan's fine_pct of NMOS current either way with bit 0 set, where its share is smallest. The output gives up half of it (the middle of the fine range keeps every code's current), and the vbp branch's copy devices, which also sink the steered-off part, are output / (output + fine / 2) of the vbn diode, longer at its width.
+
 The diode branches are 1/branch_ratio of the main starving devices: the PMOS one at the same length, the NMOS one twice as long, because a quarter of its width would be under the least width. Sendel then predicts the free-running frequency of every code at tt, and refuses a plan whose fine range is not more than half the largest step of those frequencies. The sizes file carries the bias schematic's properties and `trim` records (ratio, step, fine range, target and the predicted frequency of each code), which the coverage study reads.
 
 Sizes are rounded to 0.01 um, and every figure of the report is computed again from the rounded sizes.
