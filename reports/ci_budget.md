@@ -6,7 +6,7 @@ The plan's budget line is 45 minutes of CI on 8 cores, with the 2-core figure gi
 
 The lock bench (benches/lock.sp) runs on the multiplier's schematic, 446 MOS devices and 2 resistors with 18 wiring capacitors of the bench: a calibration transient of 0.95 us at 200 ps and a lock transient of 1.56 us at 100 ps. In the signoff run of the working tree of this landing (`signoff run signoff/multiplier.toml`, all 8 cores, with other simulations sharing the machine for part of it) a run took about 6 minutes of wall time with eight runs side by side, so about 6 CPU minutes. The signoff run holds 49 of them: 35 corners, eight enable phases at tt, two lock-range references, two duty cycles, the open-loop run and the tt run again under each of its rows' names where signoff keeps them apart. That is about 290 CPU minutes, 37 minutes on 8 cores and about 2 hours 25 minutes on 2, on top of the landing before (57 CPU minutes).
 
-The signoff run itself (`time signoff run signoff/multiplier.toml`, on the working tree that became this landing) took 49 min 11 s of wall time and 301 min 27 s of user CPU and ended SIGNOFF OPEN, with 2688 s in the spec group and 261 s in the faults. Other simulations of ours shared the cores during about its first quarter. With the 4 to 5 minutes of build and tests before it, a CI run comes to about 50 to 55 minutes on 8 cores, past the plan's line of 45 minutes and inside CI's 60, and to about 3 hours on 2 cores, past the 120-minute stop. The CI run of this landing is below.
+The signoff run itself (`time signoff run signoff/multiplier.toml`, on the working tree that became this landing) took 49 min 11 s of wall time and 301 min 27 s of user CPU and ended SIGNOFF OPEN, with 2688 s in the spec group and 261 s in the faults. Other simulations of ours shared the cores during about its first quarter. With the 4 to 5 minutes of build and tests before it, a CI run comes to about 50 to 55 minutes on 8 cores, past the plan's line of 45 minutes and inside CI's 60, and to about 3 hours on 2 cores, past the 120-minute stop. The CI run of this landing, on a clean clone of commit 14300a6 with an empty HOME on all 8 cores (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`), ended with `329 passed, 0 failed` and `SIGNOFF OPEN` in 47 min 27 s of wall time and 284 min 40 s of user CPU, 2 min 27 s past the plan's 45-minute line. In it the signoff run took about 43 minutes (faults 241 s). Projected on 2 cores from the user CPU it would take about 2 hours 25 minutes, past CI's 120-minute stop; no run was held to 2 cores for this landing.
 
 The lock transient runs at 100 ps, not at the 50 ps that the plan gives the drift and interval rows, because a run at 50 ps took 7.3 minutes of wall time at tt and the 49 runs would have taken the CI run to about an hour on 8 cores. No step check against a run four times finer is made yet.
 
