@@ -83,11 +83,12 @@ print trim_code trim_error_pct
 
 * LOCK
 * from enable low, with the bias off, at the chosen code; 57 reference
-* cycles follow the first reference edge after enable
+* cycles follow the first reference edge after enable, at the 50 ps step
+* that the drift and interval rows need (multiplier notes, Lock bench)
 alterparam code = $&trim_code
 alterparam lock = 1
 reset
-tran 100p 1.56u
+tran 50p 1.56u
 let isup = -i(vdd)
 let d0 = v(xdut.p0) - v(xdut.n0)
 let d1 = v(xdut.p1) - v(xdut.n1)

@@ -36,8 +36,13 @@ that a second review found by reading the plan.
        sections Injection and Tracking loop). Cell 0 is the ring's own delay
        cell, and inside a window around cell 7's rise a crossbar feeds its
        inputs from the replica instead of from cell 7, while a mirror dummy
-       takes cell 7's outputs, so no drive is added at cell 0 and every
-       node keeps a ring node's load. The lock bench (``benches/lock.sp``)
+       takes cell 7's outputs, so no drive is added at cell 0. The
+       crossbar's gates still load cell 7 and put a gate's RC in series with
+       cell 0's inputs: free-running at tt, cell 7's interval is 0.108 and
+       cell 0's 0.052 of a step above the ring's mean (multiplier notes,
+       Injection), and in lock cell 7's +0.100 is the whole DNL at tt. The
+       DNL budget has no share for this, so it is the next thing to mend.
+       The lock bench (``benches/lock.sp``)
        prints the edge DNL at the 35 corners on the schematic, and the
        stretch rows ``lock_open_dnl`` and ``lock_open_trim_error`` run it at
        tt with the loop held at the middle of its fine range by a bench

@@ -878,7 +878,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2330 -390 0 1 {name=l521 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2330 -330 0 1 {name=l522 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2290 -360 0 0 {name=l523 sig_type=std_logic lab=w}
+C {lab_pin.sym} 2290 -360 0 0 {name=l523 sig_type=std_logic lab=boost_b}
 C {lab_pin.sym} 2330 -360 0 1 {name=l524 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2310 -240 0 0 {name=Mhold_n
 W=1.68
@@ -896,7 +896,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2330 -270 0 1 {name=l525 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2330 -210 0 1 {name=l526 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2290 -240 0 0 {name=l527 sig_type=std_logic lab=w}
+C {lab_pin.sym} 2290 -240 0 0 {name=l527 sig_type=std_logic lab=boost_b}
 C {lab_pin.sym} 2330 -240 0 1 {name=l528 sig_type=std_logic lab=vss}
 C {iopin.sym} -240 -360 0 0 {name=p167 lab=vdd}
 C {iopin.sym} -240 -330 0 0 {name=p168 lab=vss}

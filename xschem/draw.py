@@ -7,6 +7,7 @@ The list holds one device or instance a line, SPICE fashion, in groups
 under comment lines in capitals, which become the sheet's column titles:
   M<name> drain gate source body model W=.. L=.. [mult=..]
   R<name> plus minus body model W=.. L=.. [mult=..]
+  C<name> c0 c1 model W=.. L=.. [mult=..]
   X<name> symbol.sym net ...      (nets in the symbol's pin order)
   .pins name:dir ...              (dir is in, out or inout)
   .note text                      (a line of text on the sheet)
@@ -27,6 +28,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model={model}
+spiceprefix=X
+}}'''
+CAP = '''C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}
+W={W}
+L={L}
+MF={mult}
 model={model}
 spiceprefix=X
 }}'''
@@ -51,7 +59,7 @@ def read_list(path):
             pins += [tuple(p.rsplit(':', 1)) for p in line.split()[1:]]
         elif line.startswith('.note'):
             notes.append(line[5:].strip())
-        elif line[0] in 'MRX':
+        elif line[0] in 'MRCX':
             if not groups:
                 sys.exit('%s:%d: a device before the first group title' % (path, number))
             groups[-1][1].append(line.split())
@@ -89,7 +97,7 @@ def draw_sheet(groups, pins, notes, folder, out_path, source):
         out.append('T {%s} %d %d 0 0 0.3 0.3 {}' % (title, x - 30, top - 70))
         y = top
         for fields in devices:
-            name = fields[0] if fields[0][0] in 'MR' else 'x' + fields[0][1:]
+            name = fields[0] if fields[0][0] in 'MRC' else 'x' + fields[0][1:]
             params = dict(f.split('=', 1) for f in fields if '=' in f)
             params.setdefault('mult', '1')
             if fields[0][0] == 'X':
@@ -105,8 +113,13 @@ def draw_sheet(groups, pins, notes, folder, out_path, source):
                     label(x + px, y + py, px > 0, net)
                 y += height + 20
                 continue
-            model = fields[5] if fields[0][0] == 'M' else fields[4]
-            if fields[0][0] == 'R':
+            model = {'M': fields[5], 'R': fields[4], 'C': fields[3]}[fields[0][0]]
+            if fields[0][0] == 'C':
+                top_plate, bottom_plate = fields[1:3]
+                out.append(CAP.format(x=x, y=y, name=name, model=model, **params))
+                label(x, y - 30, True, top_plate)
+                label(x, y + 30, True, bottom_plate)
+            elif fields[0][0] == 'R':
                 plus, minus, body = fields[1:4]
                 out.append(RES.format(x=x, y=y, name=name, model=model, **params))
                 label(x, y - 30, True, plus)

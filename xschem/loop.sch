@@ -808,115 +808,9 @@ C {lab_pin.sym} 1320 510 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 480 0 0 {name=l175 sig_type=std_logic lab=detb}
 C {lab_pin.sym} 1320 480 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {PHASE DETECTOR} 1530 -430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -360 0 0 {name=Mup_pa
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 -390 0 1 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 -330 0 1 {name=l178 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1540 -360 0 0 {name=l179 sig_type=std_logic lab=det}
-C {lab_pin.sym} 1580 -360 0 1 {name=l180 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -240 0 0 {name=Mup_pb
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 -270 0 1 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 -210 0 1 {name=l182 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1540 -240 0 0 {name=l183 sig_type=std_logic lab=er}
-C {lab_pin.sym} 1580 -240 0 1 {name=l184 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -120 0 0 {name=Mup_pc
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 -150 0 1 {name=l185 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 -90 0 1 {name=l186 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1540 -120 0 0 {name=l187 sig_type=std_logic lab=q7}
-C {lab_pin.sym} 1580 -120 0 1 {name=l188 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=Mup_na
-W=1.26
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 -30 0 1 {name=l189 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1580 30 0 1 {name=l190 sig_type=std_logic lab=up_m1}
-C {lab_pin.sym} 1540 0 0 0 {name=l191 sig_type=std_logic lab=det}
-C {lab_pin.sym} 1580 0 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 120 0 0 {name=Mup_nb
-W=1.26
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 90 0 1 {name=l193 sig_type=std_logic lab=up_m1}
-C {lab_pin.sym} 1580 150 0 1 {name=l194 sig_type=std_logic lab=up_m2}
-C {lab_pin.sym} 1540 120 0 0 {name=l195 sig_type=std_logic lab=er}
-C {lab_pin.sym} 1580 120 0 1 {name=l196 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 240 0 0 {name=Mup_nc
-W=1.26
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 210 0 1 {name=l197 sig_type=std_logic lab=up_m2}
-C {lab_pin.sym} 1580 270 0 1 {name=l198 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1540 240 0 0 {name=l199 sig_type=std_logic lab=q7}
-C {lab_pin.sym} 1580 240 0 1 {name=l200 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 360 0 0 {name=Mdn_pa
+T {up from the replica's fast node (qbr falls) until cell 7's slow node (qb7 rises);} 1790 -430 0 0 0.3 0.3 {}
+T {down from cell 7's fast node (e7 falls) until the replica's slow node (er rises)} 2050 -430 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -360 0 0 {name=Mup_pa
 W=2.52
 L=0.15
 nf=1
@@ -930,11 +824,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 330 0 1 {name=l201 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 390 0 1 {name=l202 sig_type=std_logic lab=dn_m1}
-C {lab_pin.sym} 1540 360 0 0 {name=l203 sig_type=std_logic lab=detb}
-C {lab_pin.sym} 1580 360 0 1 {name=l204 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 480 0 0 {name=Mdn_pb
+C {lab_pin.sym} 2100 -390 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 -330 0 1 {name=l178 sig_type=std_logic lab=up_m1}
+C {lab_pin.sym} 2060 -360 0 0 {name=l179 sig_type=std_logic lab=detb}
+C {lab_pin.sym} 2100 -360 0 1 {name=l180 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -240 0 0 {name=Mup_pb
 W=2.52
 L=0.15
 nf=1
@@ -948,11 +842,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 450 0 1 {name=l205 sig_type=std_logic lab=dn_m1}
-C {lab_pin.sym} 1580 510 0 1 {name=l206 sig_type=std_logic lab=dn_m2}
-C {lab_pin.sym} 1540 480 0 0 {name=l207 sig_type=std_logic lab=e7}
-C {lab_pin.sym} 1580 480 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 600 0 0 {name=Mdn_pc
+C {lab_pin.sym} 2100 -270 0 1 {name=l181 sig_type=std_logic lab=up_m1}
+C {lab_pin.sym} 2100 -210 0 1 {name=l182 sig_type=std_logic lab=up_m2}
+C {lab_pin.sym} 2060 -240 0 0 {name=l183 sig_type=std_logic lab=qbr}
+C {lab_pin.sym} 2100 -240 0 1 {name=l184 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -120 0 0 {name=Mup_pc
 W=2.52
 L=0.15
 nf=1
@@ -966,11 +860,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 570 0 1 {name=l209 sig_type=std_logic lab=dn_m2}
-C {lab_pin.sym} 1580 630 0 1 {name=l210 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1540 600 0 0 {name=l211 sig_type=std_logic lab=qr}
-C {lab_pin.sym} 1580 600 0 1 {name=l212 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 720 0 0 {name=Mdn_na
+C {lab_pin.sym} 2100 -150 0 1 {name=l185 sig_type=std_logic lab=up_m2}
+C {lab_pin.sym} 2100 -90 0 1 {name=l186 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2060 -120 0 0 {name=l187 sig_type=std_logic lab=qb7}
+C {lab_pin.sym} 2100 -120 0 1 {name=l188 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=Mup_na
 W=0.42
 L=0.15
 nf=1
@@ -984,11 +878,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 690 0 1 {name=l213 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1580 750 0 1 {name=l214 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1540 720 0 0 {name=l215 sig_type=std_logic lab=detb}
-C {lab_pin.sym} 1580 720 0 1 {name=l216 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 840 0 0 {name=Mdn_nb
+C {lab_pin.sym} 2100 -30 0 1 {name=l189 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2100 30 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 0 0 0 {name=l191 sig_type=std_logic lab=detb}
+C {lab_pin.sym} 2100 0 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 120 0 0 {name=Mup_nb
 W=0.42
 L=0.15
 nf=1
@@ -1002,11 +896,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 810 0 1 {name=l217 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1580 870 0 1 {name=l218 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1540 840 0 0 {name=l219 sig_type=std_logic lab=e7}
-C {lab_pin.sym} 1580 840 0 1 {name=l220 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 960 0 0 {name=Mdn_nc
+C {lab_pin.sym} 2100 90 0 1 {name=l193 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2100 150 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 120 0 0 {name=l195 sig_type=std_logic lab=qbr}
+C {lab_pin.sym} 2100 120 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 240 0 0 {name=Mup_nc
 W=0.42
 L=0.15
 nf=1
@@ -1020,13 +914,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 930 0 1 {name=l221 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1580 990 0 1 {name=l222 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1540 960 0 0 {name=l223 sig_type=std_logic lab=qr}
-C {lab_pin.sym} 1580 960 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {CHARGE PUMP} 1790 -430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 -360 0 0 {name=Mpump_us
-W=0.42
+C {lab_pin.sym} 2100 210 0 1 {name=l197 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2100 270 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 240 0 0 {name=l199 sig_type=std_logic lab=qb7}
+C {lab_pin.sym} 2100 240 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 360 0 0 {name=Mdn_pa
+W=2.52
 L=0.15
 nf=1
 mult=1
@@ -1039,11 +932,176 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -390 0 1 {name=l225 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1840 -330 0 1 {name=l226 sig_type=std_logic lab=pump_u}
-C {lab_pin.sym} 1800 -360 0 0 {name=l227 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1840 -360 0 1 {name=l228 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 -240 0 0 {name=Mpump_uc
+C {lab_pin.sym} 2100 330 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 390 0 1 {name=l202 sig_type=std_logic lab=dn_m1}
+C {lab_pin.sym} 2060 360 0 0 {name=l203 sig_type=std_logic lab=detb}
+C {lab_pin.sym} 2100 360 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 480 0 0 {name=Mdn_pb
+W=2.52
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 450 0 1 {name=l205 sig_type=std_logic lab=dn_m1}
+C {lab_pin.sym} 2100 510 0 1 {name=l206 sig_type=std_logic lab=dn_m2}
+C {lab_pin.sym} 2060 480 0 0 {name=l207 sig_type=std_logic lab=e7}
+C {lab_pin.sym} 2100 480 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 600 0 0 {name=Mdn_pc
+W=2.52
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 570 0 1 {name=l209 sig_type=std_logic lab=dn_m2}
+C {lab_pin.sym} 2100 630 0 1 {name=l210 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2060 600 0 0 {name=l211 sig_type=std_logic lab=er}
+C {lab_pin.sym} 2100 600 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 720 0 0 {name=Mdn_na
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 690 0 1 {name=l213 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2100 750 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 720 0 0 {name=l215 sig_type=std_logic lab=detb}
+C {lab_pin.sym} 2100 720 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 840 0 0 {name=Mdn_nb
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 810 0 1 {name=l217 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2100 870 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 840 0 0 {name=l219 sig_type=std_logic lab=e7}
+C {lab_pin.sym} 2100 840 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 960 0 0 {name=Mdn_nc
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 930 0 1 {name=l221 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2100 990 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 960 0 0 {name=l223 sig_type=std_logic lab=er}
+C {lab_pin.sym} 2100 960 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {CHARGE PUMP} 2310 -430 0 0 0.3 0.3 {}
+T {each source runs all the time and is steered to vctl or to the dump node,} 2570 -430 0 0 0.3 0.3 {}
+T {which a follower holds at vctl, so the sources' drains never swing} 2830 -430 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 -360 0 0 {name=Mupi_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2880 -390 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2880 -330 0 1 {name=l226 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2840 -360 0 0 {name=l227 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2880 -360 0 1 {name=l228 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 -240 0 0 {name=Mupi_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2880 -270 0 1 {name=l229 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2880 -210 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2840 -240 0 0 {name=l231 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2880 -240 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 -120 0 0 {name=Mdni_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2880 -150 0 1 {name=l233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2880 -90 0 1 {name=l234 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 2840 -120 0 0 {name=l235 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2880 -120 0 1 {name=l236 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 0 0 0 {name=Mdni_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2880 -30 0 1 {name=l237 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 2880 30 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2840 0 0 0 {name=l239 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2880 0 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 120 0 0 {name=Mpu_c
 W=0.84
 L=2
 nf=1
@@ -1057,11 +1115,47 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -270 0 1 {name=l229 sig_type=std_logic lab=pump_u}
-C {lab_pin.sym} 1840 -210 0 1 {name=l230 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 1800 -240 0 0 {name=l231 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1840 -240 0 1 {name=l232 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 -120 0 0 {name=Mpump_dc
+C {lab_pin.sym} 2880 90 0 1 {name=l241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2880 150 0 1 {name=l242 sig_type=std_logic lab=pu}
+C {lab_pin.sym} 2840 120 0 0 {name=l243 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2880 120 0 1 {name=l244 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 240 0 0 {name=Mpu_on
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2880 210 0 1 {name=l245 sig_type=std_logic lab=pu}
+C {lab_pin.sym} 2880 270 0 1 {name=l246 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 2840 240 0 0 {name=l247 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2880 240 0 1 {name=l248 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 360 0 0 {name=Mpu_off
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2880 330 0 1 {name=l249 sig_type=std_logic lab=pu}
+C {lab_pin.sym} 2880 390 0 1 {name=l250 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 2840 360 0 0 {name=l251 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2880 360 0 1 {name=l252 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 480 0 0 {name=Mpd_c
 W=0.42
 L=6
 nf=1
@@ -1075,11 +1169,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -150 0 1 {name=l233 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 1840 -90 0 1 {name=l234 sig_type=std_logic lab=pump_d}
-C {lab_pin.sym} 1800 -120 0 0 {name=l235 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1840 -120 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 0 0 0 {name=Mpump_ds
+C {lab_pin.sym} 2880 450 0 1 {name=l253 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2880 510 0 1 {name=l254 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2840 480 0 0 {name=l255 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2880 480 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 600 0 0 {name=Mpd_on
 W=0.42
 L=0.15
 nf=1
@@ -1093,30 +1187,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -30 0 1 {name=l237 sig_type=std_logic lab=pump_d}
-C {lab_pin.sym} 1840 30 0 1 {name=l238 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1800 0 0 0 {name=l239 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1840 0 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {LOOP CAPACITOR AND PRESET} 2050 -430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 -360 0 0 {name=Mloop_cap
-W=5
-L=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2100 -390 0 1 {name=l241 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 -330 0 1 {name=l242 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2060 -360 0 0 {name=l243 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 2100 -360 0 1 {name=l244 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 -240 0 0 {name=Mpreset
+C {lab_pin.sym} 2880 570 0 1 {name=l257 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 2880 630 0 1 {name=l258 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2840 600 0 0 {name=l259 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2880 600 0 1 {name=l260 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 720 0 0 {name=Mpd_off
 W=0.42
 L=0.15
 nf=1
@@ -1130,10 +1205,129 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 -270 0 1 {name=l245 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 2100 -210 0 1 {name=l246 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2060 -240 0 0 {name=l247 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 2100 -240 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 690 0 1 {name=l261 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 2880 750 0 1 {name=l262 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2840 720 0 0 {name=l263 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 2880 720 0 1 {name=l264 sig_type=std_logic lab=vss}
+T {DUMP FOLLOWER} 3090 -430 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -360 0 0 {name=Mf_t
+W=0.42
+L=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3140 -390 0 1 {name=l265 sig_type=std_logic lab=ft}
+C {lab_pin.sym} 3140 -330 0 1 {name=l266 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3100 -360 0 0 {name=l267 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3140 -360 0 1 {name=l268 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -240 0 0 {name=Mf_a
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3140 -270 0 1 {name=l269 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 3140 -210 0 1 {name=l270 sig_type=std_logic lab=ft}
+C {lab_pin.sym} 3100 -240 0 0 {name=l271 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 3140 -240 0 1 {name=l272 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -120 0 0 {name=Mf_b
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3140 -150 0 1 {name=l273 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 3140 -90 0 1 {name=l274 sig_type=std_logic lab=ft}
+C {lab_pin.sym} 3100 -120 0 0 {name=l275 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 3140 -120 0 1 {name=l276 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 0 0 0 {name=Mf_ma
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3140 -30 0 1 {name=l277 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3140 30 0 1 {name=l278 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 3100 0 0 0 {name=l279 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 3140 0 0 1 {name=l280 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 120 0 0 {name=Mf_mb
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3140 90 0 1 {name=l281 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3140 150 0 1 {name=l282 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 3100 120 0 0 {name=l283 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 3140 120 0 1 {name=l284 sig_type=std_logic lab=vdd}
+T {LOOP CAPACITOR AND PRESET} 3350 -430 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3380 -360 0 0 {name=Cloop
+W=8
+L=8
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -390 0 1 {name=l285 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 3380 -330 0 1 {name=l286 sig_type=std_logic lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 -240 0 0 {name=Mpreset
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3400 -270 0 1 {name=l287 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 3400 -210 0 1 {name=l288 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3360 -240 0 0 {name=l289 sig_type=std_logic lab=runb}
+C {lab_pin.sym} 3400 -240 0 1 {name=l290 sig_type=std_logic lab=vss}
 C {iopin.sym} -240 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 -330 0 0 {name=p2 lab=vss}
 C {ipin.sym} -240 -300 0 0 {name=p3 lab=ref}
@@ -1142,10 +1336,10 @@ C {ipin.sym} -240 -240 0 0 {name=p5 lab=hold}
 C {ipin.sym} -240 -210 0 0 {name=p6 lab=q1}
 C {ipin.sym} -240 -180 0 0 {name=p7 lab=q3}
 C {ipin.sym} -240 -150 0 0 {name=p8 lab=q5}
-C {ipin.sym} -240 -120 0 0 {name=p9 lab=q7}
-C {ipin.sym} -240 -90 0 0 {name=p10 lab=e7}
-C {ipin.sym} -240 -60 0 0 {name=p11 lab=qr}
-C {ipin.sym} -240 -30 0 0 {name=p12 lab=er}
+C {ipin.sym} -240 -120 0 0 {name=p9 lab=e7}
+C {ipin.sym} -240 -90 0 0 {name=p10 lab=er}
+C {ipin.sym} -240 -60 0 0 {name=p11 lab=qb7}
+C {ipin.sym} -240 -30 0 0 {name=p12 lab=qbr}
 C {ipin.sym} -240 0 0 0 {name=p13 lab=p7}
 C {ipin.sym} -240 30 0 0 {name=p14 lab=n7}
 C {ipin.sym} -240 60 0 0 {name=p15 lab=rp}

@@ -35,18 +35,18 @@ T {q3} -65 -56 0 0 0.2 0.2 {}
 B 5 -92.5 -32.5 -87.5 -27.5 {name=q5 dir=in}
 L 4 -90 -30 -70 -30 {}
 T {q5} -65 -36 0 0 0.2 0.2 {}
-B 5 -92.5 -12.5 -87.5 -7.5 {name=q7 dir=in}
+B 5 -92.5 -12.5 -87.5 -7.5 {name=e7 dir=in}
 L 4 -90 -10 -70 -10 {}
-T {q7} -65 -16 0 0 0.2 0.2 {}
-B 5 -92.5 7.5 -87.5 12.5 {name=e7 dir=in}
+T {e7} -65 -16 0 0 0.2 0.2 {}
+B 5 -92.5 7.5 -87.5 12.5 {name=er dir=in}
 L 4 -90 10 -70 10 {}
-T {e7} -65 4 0 0 0.2 0.2 {}
-B 5 -92.5 27.5 -87.5 32.5 {name=qr dir=in}
+T {er} -65 4 0 0 0.2 0.2 {}
+B 5 -92.5 27.5 -87.5 32.5 {name=qb7 dir=in}
 L 4 -90 30 -70 30 {}
-T {qr} -65 24 0 0 0.2 0.2 {}
-B 5 -92.5 47.5 -87.5 52.5 {name=er dir=in}
+T {qb7} -65 24 0 0 0.2 0.2 {}
+B 5 -92.5 47.5 -87.5 52.5 {name=qbr dir=in}
 L 4 -90 50 -70 50 {}
-T {er} -65 44 0 0 0.2 0.2 {}
+T {qbr} -65 44 0 0 0.2 0.2 {}
 B 5 -92.5 67.5 -87.5 72.5 {name=p7 dir=in}
 L 4 -90 70 -70 70 {}
 T {p7} -65 64 0 0 0.2 0.2 {}

@@ -196,89 +196,98 @@ C {lab_pin.sym} 950 -280 0 0 {name=l141 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 950 -260 0 0 {name=l142 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1130 -320 0 1 {name=l143 sig_type=std_logic lab=q0}
 C {lab_pin.sym} 1130 -300 0 1 {name=l144 sig_type=std_logic lab=e0}
+C {lab_pin.sym} 1130 -280 0 1 {name=l145 sig_type=std_logic lab=qb0}
 C {squarer.sym} 1040 -130 0 0 {name=xsquare1}
-C {lab_pin.sym} 950 -160 0 0 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 950 -140 0 0 {name=l146 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 950 -120 0 0 {name=l147 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 950 -100 0 0 {name=l148 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1130 -160 0 1 {name=l149 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 1130 -140 0 1 {name=l150 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 950 -160 0 0 {name=l146 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 950 -140 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 950 -120 0 0 {name=l148 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 950 -100 0 0 {name=l149 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1130 -160 0 1 {name=l150 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 1130 -140 0 1 {name=l151 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 1130 -120 0 1 {name=l152 sig_type=std_logic lab=qb1}
 C {squarer.sym} 1040 30 0 0 {name=xsquare2}
-C {lab_pin.sym} 950 0 0 0 {name=l151 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 950 20 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 950 40 0 0 {name=l153 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 950 60 0 0 {name=l154 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1130 0 0 1 {name=l155 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 1130 20 0 1 {name=l156 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 950 0 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 950 20 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 950 40 0 0 {name=l155 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 950 60 0 0 {name=l156 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1130 0 0 1 {name=l157 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 1130 20 0 1 {name=l158 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1130 40 0 1 {name=l159 sig_type=std_logic lab=qb2}
 C {squarer.sym} 1040 190 0 0 {name=xsquare3}
-C {lab_pin.sym} 950 160 0 0 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 950 180 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 950 200 0 0 {name=l159 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 950 220 0 0 {name=l160 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1130 160 0 1 {name=l161 sig_type=std_logic lab=q3}
-C {lab_pin.sym} 1130 180 0 1 {name=l162 sig_type=std_logic lab=e3}
+C {lab_pin.sym} 950 160 0 0 {name=l160 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 950 180 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 950 200 0 0 {name=l162 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 950 220 0 0 {name=l163 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1130 160 0 1 {name=l164 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 1130 180 0 1 {name=l165 sig_type=std_logic lab=e3}
+C {lab_pin.sym} 1130 200 0 1 {name=l166 sig_type=std_logic lab=qb3}
 C {squarer.sym} 1040 350 0 0 {name=xsquare4}
-C {lab_pin.sym} 950 320 0 0 {name=l163 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 950 340 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 950 360 0 0 {name=l165 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 950 380 0 0 {name=l166 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 1130 320 0 1 {name=l167 sig_type=std_logic lab=q4}
-C {lab_pin.sym} 1130 340 0 1 {name=l168 sig_type=std_logic lab=e4}
+C {lab_pin.sym} 950 320 0 0 {name=l167 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 950 340 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 950 360 0 0 {name=l169 sig_type=std_logic lab=p4}
+C {lab_pin.sym} 950 380 0 0 {name=l170 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 1130 320 0 1 {name=l171 sig_type=std_logic lab=q4}
+C {lab_pin.sym} 1130 340 0 1 {name=l172 sig_type=std_logic lab=e4}
+C {lab_pin.sym} 1130 360 0 1 {name=l173 sig_type=std_logic lab=qb4}
 C {squarer.sym} 1040 510 0 0 {name=xsquare5}
-C {lab_pin.sym} 950 480 0 0 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 950 500 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 950 520 0 0 {name=l171 sig_type=std_logic lab=p5}
-C {lab_pin.sym} 950 540 0 0 {name=l172 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 1130 480 0 1 {name=l173 sig_type=std_logic lab=q5}
-C {lab_pin.sym} 1130 500 0 1 {name=l174 sig_type=std_logic lab=e5}
+C {lab_pin.sym} 950 480 0 0 {name=l174 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 950 500 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 950 520 0 0 {name=l176 sig_type=std_logic lab=p5}
+C {lab_pin.sym} 950 540 0 0 {name=l177 sig_type=std_logic lab=n5}
+C {lab_pin.sym} 1130 480 0 1 {name=l178 sig_type=std_logic lab=q5}
+C {lab_pin.sym} 1130 500 0 1 {name=l179 sig_type=std_logic lab=e5}
+C {lab_pin.sym} 1130 520 0 1 {name=l180 sig_type=std_logic lab=qb5}
 C {squarer.sym} 1040 670 0 0 {name=xsquare6}
-C {lab_pin.sym} 950 640 0 0 {name=l175 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 950 660 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 950 680 0 0 {name=l177 sig_type=std_logic lab=p6}
-C {lab_pin.sym} 950 700 0 0 {name=l178 sig_type=std_logic lab=n6}
-C {lab_pin.sym} 1130 640 0 1 {name=l179 sig_type=std_logic lab=q6}
-C {lab_pin.sym} 1130 660 0 1 {name=l180 sig_type=std_logic lab=e6}
+C {lab_pin.sym} 950 640 0 0 {name=l181 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 950 660 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 950 680 0 0 {name=l183 sig_type=std_logic lab=p6}
+C {lab_pin.sym} 950 700 0 0 {name=l184 sig_type=std_logic lab=n6}
+C {lab_pin.sym} 1130 640 0 1 {name=l185 sig_type=std_logic lab=q6}
+C {lab_pin.sym} 1130 660 0 1 {name=l186 sig_type=std_logic lab=e6}
+C {lab_pin.sym} 1130 680 0 1 {name=l187 sig_type=std_logic lab=qb6}
 C {squarer.sym} 1040 830 0 0 {name=xsquare7}
-C {lab_pin.sym} 950 800 0 0 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 950 820 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 950 840 0 0 {name=l183 sig_type=std_logic lab=n7}
-C {lab_pin.sym} 950 860 0 0 {name=l184 sig_type=std_logic lab=p7}
-C {lab_pin.sym} 1130 800 0 1 {name=l185 sig_type=std_logic lab=q7}
-C {lab_pin.sym} 1130 820 0 1 {name=l186 sig_type=std_logic lab=e7}
+C {lab_pin.sym} 950 800 0 0 {name=l188 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 950 820 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 950 840 0 0 {name=l190 sig_type=std_logic lab=n7}
+C {lab_pin.sym} 950 860 0 0 {name=l191 sig_type=std_logic lab=p7}
+C {lab_pin.sym} 1130 800 0 1 {name=l192 sig_type=std_logic lab=q7}
+C {lab_pin.sym} 1130 820 0 1 {name=l193 sig_type=std_logic lab=e7}
+C {lab_pin.sym} 1130 840 0 1 {name=l194 sig_type=std_logic lab=qb7}
 C {squarer.sym} 1040 990 0 0 {name=xsquare_r}
-C {lab_pin.sym} 950 960 0 0 {name=l187 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 950 980 0 0 {name=l188 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 950 1000 0 0 {name=l189 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 950 1020 0 0 {name=l190 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 1130 960 0 1 {name=l191 sig_type=std_logic lab=qr}
-C {lab_pin.sym} 1130 980 0 1 {name=l192 sig_type=std_logic lab=er}
+C {lab_pin.sym} 950 960 0 0 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 950 980 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 950 1000 0 0 {name=l197 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 950 1020 0 0 {name=l198 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1130 960 0 1 {name=l199 sig_type=std_logic lab=qr}
+C {lab_pin.sym} 1130 980 0 1 {name=l200 sig_type=std_logic lab=er}
+C {lab_pin.sym} 1130 1000 0 1 {name=l201 sig_type=std_logic lab=qbr}
 T {LOOP} 1270 -430 0 0 0.3 0.3 {}
 C {loop.sym} 1300 -150 0 0 {name=xloop}
-C {lab_pin.sym} 1210 -320 0 0 {name=l193 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1210 -300 0 0 {name=l194 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1210 -280 0 0 {name=l195 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 1210 -260 0 0 {name=l196 sig_type=std_logic lab=inject}
-C {lab_pin.sym} 1210 -240 0 0 {name=l197 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1210 -220 0 0 {name=l198 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 1210 -200 0 0 {name=l199 sig_type=std_logic lab=q3}
-C {lab_pin.sym} 1210 -180 0 0 {name=l200 sig_type=std_logic lab=q5}
-C {lab_pin.sym} 1210 -160 0 0 {name=l201 sig_type=std_logic lab=q7}
-C {lab_pin.sym} 1210 -140 0 0 {name=l202 sig_type=std_logic lab=e7}
-C {lab_pin.sym} 1210 -120 0 0 {name=l203 sig_type=std_logic lab=qr}
-C {lab_pin.sym} 1210 -100 0 0 {name=l204 sig_type=std_logic lab=er}
-C {lab_pin.sym} 1210 -80 0 0 {name=l205 sig_type=std_logic lab=p7}
-C {lab_pin.sym} 1210 -60 0 0 {name=l206 sig_type=std_logic lab=n7}
-C {lab_pin.sym} 1210 -40 0 0 {name=l207 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 1210 -20 0 0 {name=l208 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 1210 0 0 0 {name=l209 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1210 20 0 0 {name=l210 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1390 -320 0 1 {name=l211 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1390 -300 0 1 {name=l212 sig_type=std_logic lab=xrb}
-C {lab_pin.sym} 1390 -280 0 1 {name=l213 sig_type=std_logic lab=m0p}
-C {lab_pin.sym} 1390 -260 0 1 {name=l214 sig_type=std_logic lab=m0n}
-C {lab_pin.sym} 1390 -240 0 1 {name=l215 sig_type=std_logic lab=dmp}
-C {lab_pin.sym} 1390 -220 0 1 {name=l216 sig_type=std_logic lab=dmn}
-C {lab_pin.sym} 1390 -200 0 1 {name=l217 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 1210 -320 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1210 -300 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1210 -280 0 0 {name=l204 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1210 -260 0 0 {name=l205 sig_type=std_logic lab=inject}
+C {lab_pin.sym} 1210 -240 0 0 {name=l206 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1210 -220 0 0 {name=l207 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 1210 -200 0 0 {name=l208 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 1210 -180 0 0 {name=l209 sig_type=std_logic lab=q5}
+C {lab_pin.sym} 1210 -160 0 0 {name=l210 sig_type=std_logic lab=e7}
+C {lab_pin.sym} 1210 -140 0 0 {name=l211 sig_type=std_logic lab=er}
+C {lab_pin.sym} 1210 -120 0 0 {name=l212 sig_type=std_logic lab=qb7}
+C {lab_pin.sym} 1210 -100 0 0 {name=l213 sig_type=std_logic lab=qbr}
+C {lab_pin.sym} 1210 -80 0 0 {name=l214 sig_type=std_logic lab=p7}
+C {lab_pin.sym} 1210 -60 0 0 {name=l215 sig_type=std_logic lab=n7}
+C {lab_pin.sym} 1210 -40 0 0 {name=l216 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 1210 -20 0 0 {name=l217 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1210 0 0 0 {name=l218 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1210 20 0 0 {name=l219 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1390 -320 0 1 {name=l220 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 1390 -300 0 1 {name=l221 sig_type=std_logic lab=xrb}
+C {lab_pin.sym} 1390 -280 0 1 {name=l222 sig_type=std_logic lab=m0p}
+C {lab_pin.sym} 1390 -260 0 1 {name=l223 sig_type=std_logic lab=m0n}
+C {lab_pin.sym} 1390 -240 0 1 {name=l224 sig_type=std_logic lab=dmp}
+C {lab_pin.sym} 1390 -220 0 1 {name=l225 sig_type=std_logic lab=dmn}
+C {lab_pin.sym} 1390 -200 0 1 {name=l226 sig_type=std_logic lab=vctl}
 C {iopin.sym} -240 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 -330 0 0 {name=p2 lab=vss}
 C {ipin.sym} -240 -300 0 0 {name=p3 lab=ref}

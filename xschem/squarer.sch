@@ -20,7 +20,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -390 0 1 {name=l1 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 -390 0 1 {name=l1 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 -360 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -360 0 1 {name=l4 sig_type=std_logic lab=vss}
@@ -57,7 +57,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -150 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -90 0 1 {name=l10 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 -90 0 1 {name=l10 sig_type=std_logic lab=outb}
 C {lab_pin.sym} -20 -120 0 0 {name=l11 sig_type=std_logic lab=early}
 C {lab_pin.sym} 20 -120 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mlb
@@ -76,7 +76,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l14 sig_type=std_logic lab=early}
-C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=a}
+C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {OUTPUT} 230 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -360 0 0 {name=Mout_p
@@ -95,7 +95,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 280 -390 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -330 0 1 {name=l18 sig_type=std_logic lab=out}
-C {lab_pin.sym} 240 -360 0 0 {name=l19 sig_type=std_logic lab=a}
+C {lab_pin.sym} 240 -360 0 0 {name=l19 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 280 -360 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -240 0 0 {name=Mout_n
 W=0.42
@@ -113,7 +113,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 280 -270 0 1 {name=l21 sig_type=std_logic lab=out}
 C {lab_pin.sym} 280 -210 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 -240 0 0 {name=l23 sig_type=std_logic lab=a}
+C {lab_pin.sym} 240 -240 0 0 {name=l23 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 280 -240 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {iopin.sym} -240 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 -330 0 0 {name=p2 lab=vss}
@@ -121,3 +121,4 @@ C {ipin.sym} -240 -300 0 0 {name=p3 lab=inp}
 C {ipin.sym} -240 -270 0 0 {name=p4 lab=inn}
 C {opin.sym} -240 -240 0 0 {name=p5 lab=out}
 C {opin.sym} -240 -210 0 0 {name=p6 lab=early}
+C {opin.sym} -240 -180 0 0 {name=p7 lab=outb}

@@ -29,5 +29,8 @@ T {out} 65 -36 0 1 0.2 0.2 {}
 B 5 87.5 -12.5 92.5 -7.5 {name=early dir=out}
 L 4 70 -10 90 -10 {}
 T {early} 65 -16 0 1 0.2 0.2 {}
+B 5 87.5 7.5 92.5 12.5 {name=outb dir=out}
+L 4 70 10 90 10 {}
+T {outb} 65 4 0 1 0.2 0.2 {}
 T {@symname} -70 -70 0 0 0.25 0.25 {}
 T {@name} -70 55 0 0 0.25 0.25 {}

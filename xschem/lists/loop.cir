@@ -2,7 +2,7 @@
 .note Only the rise of ref reaches the ring. Inside a window of a quarter period either side of cell 7's rise,
 .note cell 0's inputs take the replica's outputs and the mirror dummy's take cell 7's; outside it they swap back,
 .note so cell 7 and the replica always carry the inputs of one delay cell.
-.pins vdd:inout vss:inout ref:in inject:in hold:in q1:in q3:in q5:in q7:in e7:in qr:in er:in p7:in n7:in rp:in rn:in vbp:in vbn:in xr:out xrb:out m0p:out m0n:out dmp:out dmn:out vctl:out
+.pins vdd:inout vss:inout ref:in inject:in hold:in q1:in q3:in q5:in e7:in er:in qb7:in qbr:in p7:in n7:in rp:in rn:in vbp:in vbn:in xr:out xrb:out m0p:out m0n:out dmp:out dmn:out vctl:out
 * REFERENCE STAGE
 Mref_pa xr ref vdd vdd pfet_01v8 W=0.84 L=0.15
 Mref_pb xr inject vdd vdd pfet_01v8 W=0.84 L=0.15
@@ -54,23 +54,39 @@ Mdet_nc det_m2 run vss vss nfet_01v8 W=1.26 L=0.15
 Mdetv_p det detb vdd vdd pfet_01v8 W=0.84 L=0.15
 Mdetv_n det detb vss vss nfet_01v8 W=0.42 L=0.15
 * PHASE DETECTOR
-Mup_pa upb det vdd vdd pfet_01v8 W=0.84 L=0.15
-Mup_pb upb er vdd vdd pfet_01v8 W=0.84 L=0.15
-Mup_pc upb q7 vdd vdd pfet_01v8 W=0.84 L=0.15
-Mup_na upb det up_m1 vss nfet_01v8 W=1.26 L=0.15
-Mup_nb up_m1 er up_m2 vss nfet_01v8 W=1.26 L=0.15
-Mup_nc up_m2 q7 vss vss nfet_01v8 W=1.26 L=0.15
+* up from the replica's fast node (qbr falls) until cell 7's slow node (qb7 rises);
+* down from cell 7's fast node (e7 falls) until the replica's slow node (er rises)
+Mup_pa up_m1 detb vdd vdd pfet_01v8 W=2.52 L=0.15
+Mup_pb up_m2 qbr up_m1 vdd pfet_01v8 W=2.52 L=0.15
+Mup_pc up qb7 up_m2 vdd pfet_01v8 W=2.52 L=0.15
+Mup_na up detb vss vss nfet_01v8 W=0.42 L=0.15
+Mup_nb up qbr vss vss nfet_01v8 W=0.42 L=0.15
+Mup_nc up qb7 vss vss nfet_01v8 W=0.42 L=0.15
 Mdn_pa dn_m1 detb vdd vdd pfet_01v8 W=2.52 L=0.15
 Mdn_pb dn_m2 e7 dn_m1 vdd pfet_01v8 W=2.52 L=0.15
-Mdn_pc dn qr dn_m2 vdd pfet_01v8 W=2.52 L=0.15
+Mdn_pc dn er dn_m2 vdd pfet_01v8 W=2.52 L=0.15
 Mdn_na dn detb vss vss nfet_01v8 W=0.42 L=0.15
 Mdn_nb dn e7 vss vss nfet_01v8 W=0.42 L=0.15
-Mdn_nc dn qr vss vss nfet_01v8 W=0.42 L=0.15
+Mdn_nc dn er vss vss nfet_01v8 W=0.42 L=0.15
 * CHARGE PUMP
-Mpump_us pump_u upb vdd vdd pfet_01v8 W=0.42 L=0.15
-Mpump_uc vctl vbp pump_u vdd pfet_01v8 W=0.84 L=2
-Mpump_dc vctl vbn pump_d vss nfet_01v8 W=0.42 L=6
-Mpump_ds pump_d dn vss vss nfet_01v8 W=0.42 L=0.15
+* each source runs all the time and is steered to vctl or to the dump node,
+* which a follower holds at vctl, so the sources' drains never swing
+Mupi_p upb up vdd vdd pfet_01v8 W=0.84 L=0.15
+Mupi_n upb up vss vss nfet_01v8 W=0.42 L=0.15
+Mdni_p dnb dn vdd vdd pfet_01v8 W=0.84 L=0.15
+Mdni_n dnb dn vss vss nfet_01v8 W=0.42 L=0.15
+Mpu_c pu vbp vdd vdd pfet_01v8 W=0.84 L=2
+Mpu_on vctl upb pu vdd pfet_01v8 W=0.42 L=0.15
+Mpu_off dump up pu vdd pfet_01v8 W=0.42 L=0.15
+Mpd_c pd vbn vss vss nfet_01v8 W=0.42 L=6
+Mpd_on vctl dn pd vss nfet_01v8 W=0.42 L=0.15
+Mpd_off dump dnb pd vss nfet_01v8 W=0.42 L=0.15
+* DUMP FOLLOWER
+Mf_t ft vbn vss vss nfet_01v8 W=0.42 L=6
+Mf_a fa vctl ft vss nfet_01v8 W=0.84 L=0.5
+Mf_b dump dump ft vss nfet_01v8 W=0.84 L=0.5
+Mf_ma fa fa vdd vdd pfet_01v8 W=0.42 L=1
+Mf_mb dump fa vdd vdd pfet_01v8 W=0.42 L=1
 * LOOP CAPACITOR AND PRESET
-Mloop_cap vss vctl vss vss nfet_01v8 W=5 L=5
+Cloop vctl vbn cap_mim_m3_1 W=8 L=8
 Mpreset vctl runb vbn vss nfet_01v8 W=0.42 L=0.15

@@ -19,14 +19,14 @@ X7 delay_cell.sym vdd vss vbp vbn n6 p6 n6 p6 enable enable_b p7 n7
 Xreplica delay_cell.sym vdd vss vbp vbn xr xrb xr xrb enable enable_b rp rn
 Xdummy delay_cell.sym vdd vss vbp vbn dmp dmn dmp dmn enable enable_b dummy_p dummy_n
 * SQUARING STAGES
-Xsquare0 squarer.sym vdd vss p0 n0 q0 e0
-Xsquare1 squarer.sym vdd vss p1 n1 q1 e1
-Xsquare2 squarer.sym vdd vss p2 n2 q2 e2
-Xsquare3 squarer.sym vdd vss p3 n3 q3 e3
-Xsquare4 squarer.sym vdd vss p4 n4 q4 e4
-Xsquare5 squarer.sym vdd vss p5 n5 q5 e5
-Xsquare6 squarer.sym vdd vss p6 n6 q6 e6
-Xsquare7 squarer.sym vdd vss n7 p7 q7 e7
-Xsquare_r squarer.sym vdd vss rp rn qr er
+Xsquare0 squarer.sym vdd vss p0 n0 q0 e0 qb0
+Xsquare1 squarer.sym vdd vss p1 n1 q1 e1 qb1
+Xsquare2 squarer.sym vdd vss p2 n2 q2 e2 qb2
+Xsquare3 squarer.sym vdd vss p3 n3 q3 e3 qb3
+Xsquare4 squarer.sym vdd vss p4 n4 q4 e4 qb4
+Xsquare5 squarer.sym vdd vss p5 n5 q5 e5 qb5
+Xsquare6 squarer.sym vdd vss p6 n6 q6 e6 qb6
+Xsquare7 squarer.sym vdd vss n7 p7 q7 e7 qb7
+Xsquare_r squarer.sym vdd vss rp rn qr er qbr
 * LOOP
-Xloop loop.sym vdd vss ref inject hold q1 q3 q5 q7 e7 qr er p7 n7 rp rn vbp vbn xr xrb m0p m0n dmp dmn vctl
+Xloop loop.sym vdd vss ref inject hold q1 q3 q5 e7 er qb7 qbr p7 n7 rp rn vbp vbn xr xrb m0p m0n dmp dmn vctl

@@ -2,7 +2,7 @@
 
 Sendel sizes current-starved delay lines on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8). It is proved on two blocks that share one delay cell: an edge-combining injection-locked frequency multiplier that turns a 39.375 MHz reference into the 315 MHz carrier of an OOK transmitter, and, for the next release, a ring-oscillator temperature and process sensor.
 
-This release holds the shared delay cell and the eight-cell ring, each drawn in xschem and laid out by Magic Tcl generators, with a start-up bench judged after extraction, and the Sendel program. Sendel builds per-corner device tables and the kit's mismatch from ngspice, sizes the delay cell and the coarse trim of the ring's bias for a plan (`plans/ring.tcl`), writes the sizes into the schematics through xschem and checks its prediction against ngspice on the ring. The multiplier's schematic holds the ring and its bias generator with the 3-bit coarse trim (doc/notes/multiplier.md); its reference stage, tracking loop and output stages are not drawn yet, nor is its layout, and the sensor is not built yet. Every row they owe stands in signoff/pending.
+This release holds the shared delay cell and the eight-cell ring, each drawn in xschem and laid out by Magic Tcl generators, with a start-up bench judged after extraction, and the Sendel program. Sendel builds per-corner device tables and the kit's mismatch from ngspice, sizes the delay cell and the coarse trim of the ring's bias for a plan (`plans/ring.tcl`), writes the sizes into the schematics through xschem and checks its prediction against ngspice on the ring. The multiplier's schematic holds the ring, its bias generator with the 3-bit coarse trim, the reference stage, the injection crossbar with its replica cell, nine squaring stages and the tracking loop (doc/notes/multiplier.md); its combiner and output buffer are not drawn yet, nor is its layout, and the sensor is not built yet. Every row they owe stands in signoff/pending.
 
 ## On a fresh machine
 
