@@ -5,7 +5,7 @@ The lock bench (benches/lock.sp, post script benches/lock.tcl) on the multiplier
 <!-- lock study: from here -->
 ## Lock across corners
 
-Made by `tclsh benches/lock_study.tcl build/signoff/multiplier/spec/values.csv reports/lock.md` at commit 8873b20 with uncommitted changes. The values come from the lock bench on the schematic netlist, and every limit is the max of its row in signoff/multiplier.limits.toml. A value past its limit is marked (miss), and a place where the values file holds no value is written no value. The table gives the 35 corners of the limits file in its order.
+Made by `tclsh benches/lock_study.tcl VALUES reports/lock.md` at commit 3ffea5a, where VALUES is build/signoff/multiplier/spec/values.csv of `signoff run signoff/multiplier.toml` on the working tree that became that commit (56 min 24 s on 8 cores). The values come from the lock bench on the schematic netlist, and every limit is the max of its row in signoff/multiplier.limits.toml. A value past its limit is marked (miss), and a place where the values file holds no value is written no value. The table gives the 35 corners of the limits file in its order.
 
 | corner | trim code | trim error (%) | lock cycles (limit 40) | frequency error (ppm, limit 1000) | phase drift (ps, limit 10) | edge DNL (steps, limit 0.15) |
 |---|---|---|---|---|---|---|
