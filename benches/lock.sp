@@ -58,6 +58,14 @@ cn7 xdut.n7 0 {wiring}
 cpr xdut.rp 0 {wiring}
 cnr xdut.rn 0 {wiring}
 
+* SAVED VECTORS
+* only what the control script reads, which keeps each run's memory small
+* when eight runs share the machine
+.save v(enable) v(ref) i(vdd) v(fref_value) v(step_value)
+.save v(xdut.p0) v(xdut.n0) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2)
+.save v(xdut.p3) v(xdut.n3) v(xdut.p4) v(xdut.n4) v(xdut.p5) v(xdut.n5)
+.save v(xdut.p6) v(xdut.n6) v(xdut.p7) v(xdut.n7)
+
 .control
 set num_threads=1
 

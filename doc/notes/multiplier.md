@@ -78,10 +78,10 @@ benches/bias_start.sp starts the bias at trim code 3, loaded with the ring's sta
 
 | start | bias on | time until vbn and vsg of vbp stay within 1% |
 |---|---|---|
-| from enable | at every corner | 380 ns (sf, -40 C, 1.89 V) to 910 ns (sf, -40 C, 1.71 V), 550 ns at tt |
-| from the supply ramp, after its end | at every corner | 240 ns (tt, -40 C, 1.89 V) to 880 ns (sf, -40 C, 1.71 V), 340 ns at tt |
+| from enable | at every corner | 380 ns (sf, -40 C, 1.89 V) to 1110 ns (sf, -40 C, 1.71 V), 540 ns at tt |
+| from the supply ramp, after its end | at every corner | 240 ns (tt, -40 C, 1.89 V) to 1080 ns (sf, -40 C, 1.71 V), 330 ns at tt |
 
-The settling time is set by the end of the boost and the step it leaves on `vbn` and `vbp`, not by the core, which carries its current within about 80 ns of `enable`. Nine tenths of a microsecond is most of the 40 reference cycles of the lock row, so the injection and tracking loop step must lock while the bias still settles, or the boost must end more cleanly. The same test removes Mkick from a copy of the netlist (tests/faults/bias_no_startup.patch), and the bias then stays off at tt.
+These figures are from the signoff run of the rebuilt tracking loop (commit 3ffea5a). The first version of this table (910 and 880 ns at sf, -40 C, 1.71 V) was made before the loop's hold inverter was added; the landing before read up to 1020 ns with it on the boost's window node, and moving it to the boost's complement, where it no longer loads that node, moved the settling by -50 to +180 ns at some corners. The settling time is set by the end of the boost and the step it leaves on `vbn` and `vbp`, not by the core, which carries its current within about 80 ns of `enable`. Nine tenths of a microsecond is most of the 40 reference cycles of the lock row, so the injection and tracking loop step must lock while the bias still settles, or the boost must end more cleanly. The same test removes Mkick from a copy of the netlist (tests/faults/bias_no_startup.patch), and the bias then stays off at tt.
 
 ## Injection
 
@@ -180,7 +180,7 @@ benches/lock.sp is a signoff deck that reads `fref`, `duty` and `enable_phase` (
 
 benches/lock.tcl reads the second transient's waveforms and prints the figures of the limits file on the ring's 16 phases (the zero crossings of true minus complement of the eight cells): `lock_cycles`, `frequency_error_ppm`, `phase_drift_ps` (taken on the same 16 edges of cycles 41 and 56), `edge_dnl` over the 256 intervals of cycles 41 to 56, and `supply_current_ua` from cycle 41 to 56. Its arithmetic is tested on synthetic edge lists in tests/lock_measure.test, each figure against a hand calculation. With `loop_open` = 1 a 1 kohm conductance of the bench holds `vctl` at `vbn`, which the pump's 1.4 uA cannot move, so the loop is open at the middle of its fine range.
 
-The lock transient runs at 50 ps, the step that the plan gives the drift and interval rows. The landing before ran it at 100 ps to save time, but the loop of this landing reads 12 ps of drift at 100 ps against 1.6 ps at 50 ps (Tracking loop, table of runs), so 100 ps would fail the drift row on the step alone. The cost of a run and of the CI run is in reports/ci_budget.md. The check of 50 ps against a run four times finer is not made yet (design review R15), so the figures below carry the step's own error.
+The deck saves only the vectors that its control script reads, since eight runs that kept every node shared the machine's memory bandwidth badly (reports/ci_budget.md). The lock transient runs at 50 ps, the step that the plan gives the drift and interval rows. The landing before ran it at 100 ps to save time, but the loop of this landing reads 12 ps of drift at 100 ps against 1.6 ps at 50 ps (Tracking loop, table of runs), so 100 ps would fail the drift row on the step alone. The cost of a run and of the CI run is in reports/ci_budget.md. The check of 50 ps against a run four times finer is not made yet (design review R15), so the figures below carry the step's own error.
 
 ## Results
 
