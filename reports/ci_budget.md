@@ -6,7 +6,7 @@ The plan's budget line is 45 minutes of CI on 8 cores, with the 2-core figure gi
 
 This landing rebuilds the tracking loop and moves the lock transient from 100 ps to 50 ps, because the new loop reads 12 ps of drift at 100 ps against 1.6 ps at 50 ps at tt (multiplier notes, Tracking loop). The lock bench (benches/lock.sp) runs on the multiplier's schematic, now 456 MOS devices, 2 resistors and a MIM capacitor, with 18 wiring capacitors of the bench: a calibration transient of 0.95 us at 200 ps and a lock transient of 1.56 us at 50 ps. In the signoff run below, with eight runs side by side, a run took 7 min 14 s of wall time (1 min 35 s of calibration and 5 min 39 s of lock), against about 6 minutes at 100 ps for the landing before. The signoff run holds 48 of them (35 corners, eight enable phases at tt, two lock-range references, two duty cycles and the open-loop run), six rounds of eight on 8 cores.
 
-The signoff run itself (`time signoff run signoff/multiplier.toml`, on the working tree that became commit 3ffea5a) took 56 min 24 s of wall time and 364 min 33 s of user CPU and ended SIGNOFF OPEN, with 3083 s in the spec group and 299 s in the faults; a scratch simulation of about 5 CPU minutes shared the machine during it. Against the landing before (49 min 11 s and 301 min 27 s for the same command) that is 21% more CPU. From the CI run of the landing before (47 min 27 s) a CI run now comes to about 55 minutes on 8 cores, past the plan's line of 45 minutes and inside CI's 60, and to about 3 hours 15 minutes on 2 cores (about 385 CPU minutes with the tests), past CI's 120-minute stop. The CI run of commit 6c60ce2 (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `329 passed, 0 failed` and `SIGNOFF OPEN` but took 63 min 23 s of wall time and 412 min 39 s of user CPU, past CI's 60 minutes. A lock run alone took 4 min 4 s, but eight side by side took 7 min 14 s each: ngspice kept every node of the block at every time point, and eight runs shared the memory bandwidth. The deck now saves only the vectors its control script reads (benches/lock.sp, SAVED VECTORS). Eight copies of the tt run side by side then took 4 min 54 s to 5 min 17 s each, and one alone 3 min 51 s, with the same figures to the last digit (`ngspice -b` on a copy of the tt run folder of the signoff run, with and without the `.save` lines). Six rounds of eight should so save about 12 minutes of the CI run. The restructuring that the plan asks for above 45 minutes (short runs from a charged loop capacitor for the rows that do not count lock from enable, the step each row needs, the core check) is the work of design review R14 and R15 and is not done here.
+The signoff run itself (`time signoff run signoff/multiplier.toml`, on the working tree that became commit 3ffea5a) took 56 min 24 s of wall time and 364 min 33 s of user CPU and ended SIGNOFF OPEN, with 3083 s in the spec group and 299 s in the faults; a scratch simulation of about 5 CPU minutes shared the machine during it. Against the landing before (49 min 11 s and 301 min 27 s for the same command) that is 21% more CPU. The CI run of commit 6c60ce2 (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `329 passed, 0 failed` and `SIGNOFF OPEN` but took 63 min 23 s of wall time and 412 min 39 s of user CPU, past CI's 60 minutes. A lock run alone took 4 min 4 s, but eight side by side took 7 min 14 s each: ngspice kept every node of the block at every time point, and eight runs shared the memory bandwidth. The deck now saves only the vectors its control script reads (benches/lock.sp, SAVED VECTORS). Eight copies of the tt run side by side then took 4 min 54 s to 5 min 17 s each, and one alone 3 min 51 s, with the same figures to the last digit (`ngspice -b` on a copy of the tt run folder of the signoff run, with and without the `.save` lines). The CI run of commit 0be492a, which carries that change (same command, all 8 cores, nothing else running), ended with `329 passed, 0 failed` and `SIGNOFF OPEN` in 45 min 19 s of wall time and 289 min 3 s of user CPU, 19 s past the plan's 45-minute line and 18 minutes less than the run before it. Projected on 2 cores from the user CPU it would take about 2 hours 25 minutes, past CI's 120-minute stop; no run was held to 2 cores. The restructuring that the plan asks for above 45 minutes (short runs from a charged loop capacitor for the rows that do not count lock from enable, the step each row needs, the core check) is the work of design review R14 and R15 and is not done here.
 
 ### The landing before: injection and first tracking loop
 

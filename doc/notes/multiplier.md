@@ -122,7 +122,7 @@ The loop capacitor is a MIM capacitor of 8 by 8 um (0.128 pF) between `vctl` and
 
 The loop moves the NMOS starving current only. A fine segment of 14 lvt units on `pg` (Mfine) feeds a PMOS pair: Msteer_b, whose gate is `vbn`, sends its share into the vbn diode, and Msteer_a, whose gate is `vctl`, sends the rest into a diode (Msink_d) whose copy (Msink_c) sinks it from the vbp branch. The vbp branch copies the vbn branch too (Mcopy), so it carries the output and the whole segment whatever `vctl` does, and `vbp` stays put. Both copies are 0.794 of the vbn diode (0.47/5.04 against 0.47/4), so that the vbp branch carries the vbn branch's middle current. The output keeps 20 units, so the middle of the fine range holds every code's current. A first version that steered the segment between the vbn diode and ground moved `vbp` through Mcopy as well, and `vbp`, with 2.9 pF on a 2 uA diode (0.19 us), then lagged the loop by about seven cycles and the loop rang for the whole run.
 
-With `inject` low, or while the bias's `hold` is high, a switch ties `vctl` to `vbn`, so the capacitor holds no voltage and the loop sits at the middle of its fine range. `hold` is the boost signal of the bias (an inverter, Mhold_p and Mhold_n, on the boost's complement), so the loop starts when the boost ends, 0.57 us after `enable` at tt (reference cycle 22), with `vctl` at `vbn`, where the boost's copies match the branch they boost. An earlier preset to the core's node `vr` loaded the core with the loop capacitor and delayed its start.
+With `inject` low, or while the bias's `hold` is high, a switch ties `vctl` to `vbn`, so the capacitor holds no voltage and the loop sits at the middle of its fine range. `hold` is the boost signal of the bias (an inverter, Mhold_p and Mhold_n, on the boost's complement), so the loop starts when the boost ends, about 0.54 us after `enable` at tt (in reference cycle 21), with `vctl` at `vbn`, where the boost's copies match the branch they boost. An earlier preset to the core's node `vr` loaded the core with the loop capacitor and delayed its start.
 
 ### What the first loop did
 
@@ -130,7 +130,7 @@ The loop of the landing before this one had the same window and fine segment, an
 
 - Its detector took up from the replica's slow node to cell 7's output and down from cell 7's fast node to the replica's output, so each pulse was about one inverter delay wide in lock. Neither reached full swing (upb fell to 1.65 V, dn rose to 0.29 V), so the loop had a dead zone, and its balance point moved with the simulator's step.
 - Its pump switched the sources at the rails. Each time a switch closed, the node between switch and source charged or emptied, and that charge reached the 0.21 pF capacitor whatever the pulse's width, and went on reaching it for nanoseconds after the pulse as the node recovered through the long source. `vctl` rose by 18 mV over cycles 42 to 44, whose up pulses as written at the step added to 400 ps (about 3 mV of the pump's current), and fell by 52 mV over cycles 29 to 38, whose down pulses added to 300 ps. The step changed the figures: the same deck read 46 cycles and 59 ps of drift at 100 ps, 51 cycles and 15 ps at 50 ps, and 50 cycles and 8 ps at 25 ps.
-- Its `hold` ended at cycle 16, while the boost still ran until cycle 22. The loop pushed `vctl` up during the boost, which then ended with `vbp` about 10 mV from its final value, and `vbp` returned with its own 0.19 us, into the measured cycles. With `vctl` held by a bench source, the free-running phase still moved 20 ps a cycle at cycle 30 and 1.4 ps a cycle at cycle 60.
+- Its `hold` ended at cycle 16, while the boost still ran until cycle 21. The loop pushed `vctl` up during the boost, which then ended with `vbp` about 10 mV from its final value, and `vbp` returned with its own 0.19 us, into the measured cycles. With `vctl` held at 1.12 V by a bench source from cycle 17 (the loop open, `inject` high), cell 7's phase against the reference still moved 20 ps a cycle at cycle 30 and 1.4 ps a cycle at cycle 60, while `vbp` rose by 7 mV.
 
 With the new detector and the steering pump but the capacitor still from `vctl` to ground, the loop settled, but a loop gain above about 0.2 a cycle rang with a period of about 20 cycles, because `vbn` lags the steering pair: the loop capacitor between `vctl` and `vbn` removed that. The runs behind these choices, all at tt, code 3, enable phase 0, used scratch decks made from the lock deck of the landing before with the calibration left out, on copies of its netlist changed as listed (neither is committed), and benches/lock.tcl for the figures:
 
@@ -160,7 +160,7 @@ The two rows of 0.128 pF are why the lock transient now runs at 50 ps: at 100 ps
 | loop capacitor | MIM, 64 um2 at 2 fF/um2, between `vctl` and `vbn` | 0.128 pF |
 | fine-range slope K | free-running at code 3, `vctl` forced 0.15 V either side of `vbn` (see below) | 0.69 per volt of `vctl` - `vbn` |
 | loop gain per cycle | 2 I_p x 25.4 ns x K / C | 0.38, a time constant of 2.6 cycles |
-| settling | 19 cycles from the end of the boost at cycle 22 to cycle 41 | (1 - 0.38)^19, 1e-4 of the starting error |
+| settling | 20 cycles from the end of the boost in cycle 21 to cycle 41 | (1 - 0.38)^20, 7e-5 of the starting error |
 | largest correction per cycle | a pulse of two steps, 1.4 uA x 3.2 ns / 0.128 pF | 35 mV across the capacitor |
 | ripple | up and down pulses of 218 and 332 ps in lock, about 0.4 fC each, which cancel within the cycle | 3 mV across the capacitor and 0.6 mV on `vbn` for about 0.3 ns a cycle |
 | fine range | NMOS current +/-7 units of 27 (+/-26%, +/-23% with bit 0 set) | -13.7% to +11.6% of frequency at 0.3 V either side |
