@@ -27,7 +27,7 @@ build/netlists/%.spice: xschem/%.sch xschem/delay_cell.sch xschem/delay_cell.sym
 
 # further inputs of the bias and the top
 build/netlists/bias.spice: xschem/bias.sym
-build/netlists/multiplier.spice: xschem/bias.sch xschem/bias.sym xschem/squarer.sch xschem/squarer.sym \
+build/netlists/multiplier.spice: xschem/bias.sch xschem/bias.sym xschem/squarer.sch xschem/squarer.sym xschem/link.sch xschem/link.sym \
 	xschem/loop.sch xschem/loop.sym
 
 build/netlists/bench_bias.spice: benches/bench_bias.tcl layout/rules.tcl build/netlists/delay_cell.spice $(SIZES)
@@ -80,8 +80,8 @@ trim-study: all
 # the lock bench on the schematic at every corner and every place of the
 # lock rows, reduced into its section of reports/lock.md
 lock-study: all
-	@rm -rf build/lock && mkdir -p build/lock
-	signoff sim signoff/multiplier.toml lock --schematic --out build/lock > build/lock/sim.txt 2>&1 || { cat build/lock/sim.txt; exit 1; }
+	@rm -rf build/lock build/lock.txt
+	signoff sim signoff/multiplier.toml lock --schematic --out build/lock > build/lock.txt 2>&1 || { cat build/lock.txt; exit 1; }
 	tclsh benches/lock_study.tcl build/lock/spec/values.csv reports/lock.md
 
 signoff: all

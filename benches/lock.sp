@@ -34,6 +34,7 @@ bopen xdut.vctl 0 i={loop_open} * (v(xdut.vctl) - v(xdut.vbn)) / 1k
 * the parameters as voltages, read back in .control
 vfref fref_value 0 {reference}
 vstep step_value 0 {trim_step}
+vopen open_value 0 {loop_open}
 
 * WIRING
 * the schematic carries no wiring, so each phase node of the ring and of
@@ -61,7 +62,7 @@ cnr xdut.rn 0 {wiring}
 * SAVED VECTORS
 * only what the control script reads, which keeps each run's memory small
 * when eight runs share the machine
-.save v(enable) v(ref) i(vdd) v(fref_value) v(step_value)
+.save v(enable) v(ref) i(vdd) v(fref_value) v(step_value) v(open_value)
 .save v(xdut.p0) v(xdut.n0) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2)
 .save v(xdut.p3) v(xdut.n3) v(xdut.p4) v(xdut.n4) v(xdut.p5) v(xdut.n5)
 .save v(xdut.p6) v(xdut.n6) v(xdut.p7) v(xdut.n7)
@@ -107,5 +108,21 @@ let d5 = v(xdut.p5) - v(xdut.n5)
 let d6 = v(xdut.p6) - v(xdut.n6)
 let d7 = v(xdut.p7) - v(xdut.n7)
 wrdata lock_wave.txt v(enable) v(ref) d0 d1 d2 d3 d4 d5 d6 d7 isup
+
+* OPEN-LOOP CODE ERROR
+* the printed trim error comes from the middle code and the plan's ratio,
+* and the real steps differ from it by a few percent, so the open-loop
+* run, whose DNL follows the chosen code's own error, also runs that code
+* free and prints its measured error
+let open = v(open_value)[0]
+if open > 0.5
+  alterparam lock = 0
+  reset
+  tran 200p 0.95u
+  meas tran t_first when v(xdut.p0)=v(xdut.n0) rise=1 from=0.8u
+  meas tran t_last when v(xdut.p0)=v(xdut.n0) rise=4 from=0.8u
+  let code_error_pct = 100 * (3 / (t_last - t_first) / v(fref_value)[0] - 1)
+  print code_error_pct
+end
 .endc
 .end

@@ -37,18 +37,20 @@ that a second review found by reading the plan.
        cell, and inside a window around cell 7's rise a crossbar feeds its
        inputs from the replica instead of from cell 7, while a mirror dummy
        takes cell 7's outputs, so no drive is added at cell 0. The
-       crossbar's gates still load cell 7 and put a gate's RC in series with
-       cell 0's inputs: free-running at tt, cell 7's interval is 0.108 and
-       cell 0's 0.052 of a step above the ring's mean (multiplier notes,
-       Injection), and in lock cell 7's +0.100 is the whole DNL at tt. The
-       DNL budget has no share for this, so it is the next thing to mend.
+       crossbar's gates load cell 7 and put a gate's RC in series with cell
+       0's inputs, so every other link of the ring carries the same closed
+       and open transmission gates (``xschem/link.sch``; multiplier notes,
+       Injection, Links), and in lock at tt no interval is more than 0.024
+       of a step from the mean with no mismatch (0.100 before the links).
        The lock bench (``benches/lock.sp``)
        prints the edge DNL at the 35 corners on the schematic, and the
-       stretch rows ``lock_open_dnl`` and ``lock_open_trim_error`` run it at
-       tt with the loop held at the middle of its fine range by a bench
-       conductance. ``tests/signoff_lock.test`` compares that open-loop DNL
-       with 15e, the share of cell 0 when only the rising half is injected
-       (7e applies where both halves are), and with the closed-loop DNL.
+       stretch rows ``lock_open_dnl``, ``lock_open_trim_error`` and
+       ``lock_open_code_error`` run it at tt with the loop held at the middle
+       of its fine range by a bench conductance; the last is the chosen
+       code's error measured on that code. ``tests/signoff_lock.test``
+       compares that open-loop DNL with 15e, the share of cell 0 when only
+       the rising half is injected (7e applies where both halves are), and
+       with the closed-loop DNL.
        ``edge_dnl`` stays open on ``signoff/pending`` until the block is
        laid out and meets it (reports/lock.md names the corners that miss).
    * - R2

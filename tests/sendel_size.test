@@ -397,4 +397,200 @@ test sendel_size-4.8 {a report without the marks is not overwritten} -body {
     sendel::check::write_report $path [dict create plan {wiring_ff 8} vbn 0.9 vbp 0.5 misses {} rows {}] make abc
 } -returnCodes error -match glob -result {*has no section between the check's marks}
 
+# SIZE REPORT
+
+# each figure of a corner's result, with the title of its column in the
+# report's per-corner table and the scale from the figure to the column
+set columns {
+    delay {{stage delay (ns)} 1e9}
+    frequency {{frequency (MHz)} 1e-6}
+    current {{supply current (uA)} 1e6}
+    sigma {{sigma a step (%)} 100}
+    locked {{locked, loop (%)} 100}
+    unlocked {{locked, no loop (%)} 100}
+}
+
+proc table_header {} {
+    set titles [lmap column [dict values $::columns] {lindex $column 0}]
+    return "| corner, bias held | [join $titles { | }] |"
+}
+
+# the cells of the per-corner table of a report, by corner and figure
+proc report_rows {path} {
+    if {![file exists $path]} {
+        error "no report at $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set start [lsearch -exact $lines [table_header]]
+    if {$start < 0} {
+        error "no per-corner table in $path"
+    }
+    set rows {}
+    foreach line [lrange $lines $start+2 end] {
+        if {$line eq {}} {
+            break
+        }
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {![string match {| * |} $line] || [llength $cells] != [dict size $::columns] + 1} {
+            error "garbled row '$line' in $path"
+        }
+        set corner [lindex $cells 0]
+        if {[dict exists $rows $corner]} {
+            error "two rows for $corner in $path"
+        }
+        foreach figure [dict keys $::columns] cell [lrange $cells 1 end] {
+            if {![string is double -strict $cell]} {
+                error "garbled row '$line' in $path"
+            }
+            dict set rows $corner $figure $cell
+        }
+    }
+    if {![dict exists $rows tt]} {
+        error "no row for tt in $path"
+    }
+    return $rows
+}
+
+# half a unit of a cell's last digit
+proc half_unit {cell} {
+    set point [string first . $cell]
+    expr {$point < 0 ? 0.5 : 0.5 * 10.0 ** -([string length $cell] - $point - 1)}
+}
+
+# the figures of a row whose cells are not the result's figures rounded
+proc unlike_result {row figures} {
+    set names {}
+    dict for {figure column} $::columns {
+        set cell [dict get $row $figure]
+        if {abs([dict get $figures $figure] * [lindex $column 1] - $cell) > [half_unit $cell]} {
+            lappend names $figure
+        }
+    }
+    return $names
+}
+
+# The figures of a row that do not follow from its stage delay and sigma:
+# a frequency of 1 / (phases x delay), and sigma x sqrt(1 - 1/phases) with
+# the loop, sigma x sqrt(phases/2 - 1) without it. Each may be off by its
+# own rounding and by what the rounding of the delay or sigma carries over.
+proc unlike_hand {row phases} {
+    dict with row {}
+    set expected [dict create frequency [expr {1e3 / ($phases * $delay)}] \
+        locked [expr {$sigma * sqrt(1 - 1.0 / $phases)}] unlocked [expr {$sigma * sqrt($phases / 2 - 1)}]]
+    set slack [dict create \
+        frequency [expr {1e3 / ($phases * ($delay - [half_unit $delay])) - [dict get $expected frequency]}] \
+        locked [expr {sqrt(1 - 1.0 / $phases) * [half_unit $sigma]}] \
+        unlocked [expr {sqrt($phases / 2 - 1) * [half_unit $sigma]}]]
+    set names {}
+    dict for {figure value} $expected {
+        set cell [dict get $row $figure]
+        if {abs($cell - $value) > [half_unit $cell] + [dict get $slack $figure]} {
+            lappend names $figure
+        }
+    }
+    return $names
+}
+
+test sendel_size-6.1 {every row of the report's per-corner table is the result's figures at its corner, rounded} -constraints tables -body {
+    set plan [sendel::plan::read [file join $root plans ring.tcl]]
+    set result [sendel::size::size $plan [file join $root build tables]]
+    set path [file join $scratch figures.md]
+    sendel::size::write_report $path $result
+    set rows [report_rows $path]
+    set differences {}
+    dict for {corner figures} [dict get $result corners] {
+        lappend differences $corner [unlike_result [dict get $rows $corner] $figures]
+    }
+    list [dict keys $rows] $differences
+} -result {{tt ss ff} {tt {} ss {} ff {}}}
+
+test sendel_size-6.2 {the report's tt row holds what sendel size prints, and each row follows from its delay and sigma} -constraints tables -body {
+    set plan [file join $root plans ring.tcl]
+    set out [file join $scratch printed]
+    set printed [exec [info nameofexecutable] [file join $root bin sendel] size -tables [file join $root build tables] \
+        -out $out $plan]
+    if {![regexp {at tt (\S+) MHz, (\S+) uA, (\S+)% a step} $printed -> frequency current sigma]} {
+        error "sendel size printed '$printed'"
+    }
+    set rows [report_rows [file join $out ring.md]]
+    set differences {}
+    foreach figure {frequency current sigma} {
+        if {[dict get $rows tt $figure] != [set $figure]} {
+            lappend differences $figure
+        }
+    }
+    set phases [dict get [sendel::plan::read $plan] phases]
+    set hand {}
+    dict for {corner row} $rows {
+        lappend hand $corner [unlike_hand $row $phases]
+    }
+    list $differences $hand
+} -result {{} {tt {} ss {} ff {}}}
+
+test sendel_size-6.3 {a cell off its figure by just over half a unit of its last digit is caught} -body {
+    set row {delay 1.5842 frequency 39.453 current 29.17 sigma 1.196 locked 1.158 unlocked 3.164}
+    set result {}
+    dict for {figure column} $columns {
+        set cell [dict get $row $figure]
+        set outcomes {}
+        foreach units {-0.51 -0.49 0.49 0.51} {
+            set figures [dict map {name value} $row {
+                expr {$value / [lindex [dict get $columns $name] 1]}
+            }]
+            dict set figures $figure [expr {($cell + 2 * $units * [half_unit $cell]) / [lindex $column 1]}]
+            lappend outcomes [llength [unlike_result $row $figures]]
+        }
+        lappend result $figure $outcomes
+    }
+    set result
+} -result {delay {1 0 0 1} frequency {1 0 0 1} current {1 0 0 1} sigma {1 0 0 1} locked {1 0 0 1} unlocked {1 0 0 1}}
+
+# At 16 phases a delay of 1.5842 ns gives 39.4521 MHz, and the delay's
+# rounding carries 0.0012 MHz, so 39.451 to 39.453 MHz pass. A sigma of
+# 1.196% gives 1.1580% with the loop and 3.1643% without, within 0.0010
+# and 0.0018 with the rounding: 1.158 and 1.159, 3.163 to 3.166 pass.
+test sendel_size-6.4 {a column just past the hand calculation's rounding is caught} -body {
+    set result {}
+    foreach figure {frequency locked unlocked} cells {{39.450 39.451 39.453 39.454} {1.157 1.158 1.159 1.160}
+        {3.162 3.163 3.166 3.167}} {
+        set outcomes {}
+        foreach cell $cells {
+            set row [dict create delay 1.5842 frequency 39.453 current 29.17 sigma 1.196 locked 1.158 unlocked 3.164]
+            dict set row $figure $cell
+            lappend outcomes [llength [unlike_hand $row 16]]
+        }
+        lappend result $figure $outcomes
+    }
+    set result
+} -result {frequency {1 0 0 1} locked {1 0 0 1} unlocked {1 0 0 1}}
+
+# a report of the given lines, by path
+proc report_with {name rows} {
+    set path [file join $::scratch $name.md]
+    set channel [open $path w]
+    puts $channel [join [list "# Sizes" "" {*}$rows "" "The plan allows 42 uA."] \n]
+    close $channel
+    return $path
+}
+
+test sendel_size-6.5 {a report that is missing, has no table, no tt row or a garbled row fails to read} -body {
+    set tt {| tt | 1.5842 | 39.453 | 29.17 | 1.196 | 1.158 | 3.164 |}
+    set ss {| ss | 1.8136 | 34.462 | 25.10 | 1.206 | 1.168 | 3.191 |}
+    set header [list [table_header] |---|---|---|---|---|---|---|]
+    set reports [list good [list {*}$header $tt $ss] no_tt [list {*}$header $ss] \
+        short_row [list {*}$header $tt {| ss | 1.8136 | 34.462 | 25.10 | 1.206 | 1.168 |}] \
+        not_number [list {*}$header [string map {29.17 29.17uA} $tt] $ss] twice [list {*}$header $tt $tt] \
+        no_table [list $tt $ss]]
+    set messages {}
+    dict for {name rows} $reports {
+        catch {report_rows [report_with $name $rows]} message
+        lappend messages $message
+    }
+    lappend messages [catch {report_rows [file join $scratch none.md]} message] $message
+} -match glob -result {{tt {delay 1.5842 * unlocked 3.164} ss {delay 1.8136 *}} {no row for tt in *no_tt.md}\
+    {garbled row '| ss |*' in *short_row.md} {garbled row '| tt |*29.17uA*' in *not_number.md}\
+    {two rows for tt in *twice.md} {no per-corner table in *no_table.md} 1 {no report at *none.md}}
+
 cleanupTests

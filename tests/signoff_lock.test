@@ -43,11 +43,13 @@ proc value_of {values row where} {
 # With the loop held open the ring runs at the free-running error e of its
 # code. Only the rising half period is injected, so cell 0's interval takes
 # the error of the fifteen other stages of a period and the DNL is about
-# 15 |e|; an injector of both halves would give 7 |e|.
-test signoff_lock-1.1 {the open-loop DNL at tt is 15 times the printed trim error, within 35%} -body {
+# 15 |e|; an injector of both halves would give 7 |e|. The error is the one
+# measured on the chosen code, since the printed trim error comes from the
+# middle code and the plan's ratio.
+test signoff_lock-1.1 {the open-loop DNL at tt is 15 times the chosen code's measured error, within 35%} -body {
     set values [run_values]
     set dnl [value_of $values lock_open_dnl {tt loop_open=1}]
-    set error [expr {abs([value_of $values lock_open_trim_error {tt loop_open=1}]) / 100.0}]
+    set error [expr {abs([value_of $values lock_open_code_error {tt loop_open=1}]) / 100.0}]
     set expected [expr {15 * $error}]
     if {abs($dnl / $expected - 1) > 0.35} {
         error [format "open-loop DNL %.3f against 15e = %.3f and 7e = %.3f" $dnl $expected [expr {7 * $error}]]
@@ -61,6 +63,29 @@ test signoff_lock-1.2 {the closed loop at tt leaves less DNL than the open loop}
     set closed [value_of $values edge_dnl tt]
     if {$closed >= $open} {
         error [format "closed-loop DNL %.3f, open-loop %.3f" $closed $open]
+    }
+    return ok
+} -result ok
+
+# FINE RANGE
+
+# At tt the steering pair is in weak inversion, and 0.15 V is over four
+# times n kT/q, so it sends all but 1.2% of the fine segment one way: the
+# NMOS starving current moves by 7 x 0.977 of its 27 units, 25.3%, and the
+# frequency by about half of that, since a stage's delay is the mean of its
+# rising and falling ramps.
+test signoff_lock-2.1 {the fine range at tt is 12.7% either way by hand, within 35%} -body {
+    set values [run_values]
+    set up [value_of $values fine_range_up tt]
+    set down [value_of $values fine_range_down tt]
+    set expected 12.7
+    if {$up <= 0 || $down >= 0} {
+        error [format "fine range %+.2f%% above and %+.2f%% below, expected faster above and slower below" $up $down]
+    }
+    foreach {side value} [list above $up below $down] {
+        if {abs(abs($value) / $expected - 1) > 0.35} {
+            error [format "fine range %+.2f%% %s vbn against %.1f%% by hand" $value $side $expected]
+        }
     }
     return ok
 } -result ok

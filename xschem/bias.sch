@@ -791,8 +791,8 @@ C {lab_pin.sym} 2070 -330 0 1 {name=l502 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 2030 -360 0 0 {name=l503 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2070 -360 0 1 {name=l504 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -240 0 0 {name=Msteer_a
-W=2
-L=1
+W=16
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -809,8 +809,8 @@ C {lab_pin.sym} 2070 -210 0 1 {name=l506 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 2030 -240 0 0 {name=l507 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 2070 -240 0 1 {name=l508 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -120 0 0 {name=Msteer_b
-W=2
-L=1
+W=16
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

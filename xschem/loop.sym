@@ -7,84 +7,81 @@ G {}
 V {}
 S {}
 E {}
-L 4 -70 -190 70 -190 {}
-L 4 -70 190 70 190 {}
-L 4 -70 -190 -70 190 {}
-L 4 70 -190 70 190 {}
-B 5 -92.5 -172.5 -87.5 -167.5 {name=vdd dir=inout}
-L 4 -90 -170 -70 -170 {}
-T {vdd} -65 -176 0 0 0.2 0.2 {}
-B 5 -92.5 -152.5 -87.5 -147.5 {name=vss dir=inout}
-L 4 -90 -150 -70 -150 {}
-T {vss} -65 -156 0 0 0.2 0.2 {}
-B 5 -92.5 -132.5 -87.5 -127.5 {name=ref dir=in}
-L 4 -90 -130 -70 -130 {}
-T {ref} -65 -136 0 0 0.2 0.2 {}
-B 5 -92.5 -112.5 -87.5 -107.5 {name=inject dir=in}
-L 4 -90 -110 -70 -110 {}
-T {inject} -65 -116 0 0 0.2 0.2 {}
-B 5 -92.5 -92.5 -87.5 -87.5 {name=hold dir=in}
-L 4 -90 -90 -70 -90 {}
-T {hold} -65 -96 0 0 0.2 0.2 {}
-B 5 -92.5 -72.5 -87.5 -67.5 {name=q1 dir=in}
-L 4 -90 -70 -70 -70 {}
-T {q1} -65 -76 0 0 0.2 0.2 {}
-B 5 -92.5 -52.5 -87.5 -47.5 {name=q3 dir=in}
-L 4 -90 -50 -70 -50 {}
-T {q3} -65 -56 0 0 0.2 0.2 {}
-B 5 -92.5 -32.5 -87.5 -27.5 {name=q5 dir=in}
-L 4 -90 -30 -70 -30 {}
-T {q5} -65 -36 0 0 0.2 0.2 {}
-B 5 -92.5 -12.5 -87.5 -7.5 {name=e7 dir=in}
-L 4 -90 -10 -70 -10 {}
-T {e7} -65 -16 0 0 0.2 0.2 {}
-B 5 -92.5 7.5 -87.5 12.5 {name=er dir=in}
-L 4 -90 10 -70 10 {}
-T {er} -65 4 0 0 0.2 0.2 {}
-B 5 -92.5 27.5 -87.5 32.5 {name=qb7 dir=in}
-L 4 -90 30 -70 30 {}
-T {qb7} -65 24 0 0 0.2 0.2 {}
-B 5 -92.5 47.5 -87.5 52.5 {name=qbr dir=in}
-L 4 -90 50 -70 50 {}
-T {qbr} -65 44 0 0 0.2 0.2 {}
-B 5 -92.5 67.5 -87.5 72.5 {name=p7 dir=in}
-L 4 -90 70 -70 70 {}
-T {p7} -65 64 0 0 0.2 0.2 {}
-B 5 -92.5 87.5 -87.5 92.5 {name=n7 dir=in}
-L 4 -90 90 -70 90 {}
-T {n7} -65 84 0 0 0.2 0.2 {}
-B 5 -92.5 107.5 -87.5 112.5 {name=rp dir=in}
-L 4 -90 110 -70 110 {}
-T {rp} -65 104 0 0 0.2 0.2 {}
-B 5 -92.5 127.5 -87.5 132.5 {name=rn dir=in}
-L 4 -90 130 -70 130 {}
-T {rn} -65 124 0 0 0.2 0.2 {}
-B 5 -92.5 147.5 -87.5 152.5 {name=vbp dir=in}
-L 4 -90 150 -70 150 {}
-T {vbp} -65 144 0 0 0.2 0.2 {}
-B 5 -92.5 167.5 -87.5 172.5 {name=vbn dir=in}
-L 4 -90 170 -70 170 {}
-T {vbn} -65 164 0 0 0.2 0.2 {}
-B 5 87.5 -172.5 92.5 -167.5 {name=xr dir=out}
-L 4 70 -170 90 -170 {}
-T {xr} 65 -176 0 1 0.2 0.2 {}
-B 5 87.5 -152.5 92.5 -147.5 {name=xrb dir=out}
-L 4 70 -150 90 -150 {}
-T {xrb} 65 -156 0 1 0.2 0.2 {}
-B 5 87.5 -132.5 92.5 -127.5 {name=m0p dir=out}
-L 4 70 -130 90 -130 {}
-T {m0p} 65 -136 0 1 0.2 0.2 {}
-B 5 87.5 -112.5 92.5 -107.5 {name=m0n dir=out}
-L 4 70 -110 90 -110 {}
-T {m0n} 65 -116 0 1 0.2 0.2 {}
-B 5 87.5 -92.5 92.5 -87.5 {name=dmp dir=out}
-L 4 70 -90 90 -90 {}
-T {dmp} 65 -96 0 1 0.2 0.2 {}
-B 5 87.5 -72.5 92.5 -67.5 {name=dmn dir=out}
-L 4 70 -70 90 -70 {}
-T {dmn} 65 -76 0 1 0.2 0.2 {}
-B 5 87.5 -52.5 92.5 -47.5 {name=vctl dir=out}
-L 4 70 -50 90 -50 {}
-T {vctl} 65 -56 0 1 0.2 0.2 {}
-T {@symname} -70 -210 0 0 0.25 0.25 {}
-T {@name} -70 195 0 0 0.25 0.25 {}
+L 4 -70 -180 70 -180 {}
+L 4 -70 180 70 180 {}
+L 4 -70 -180 -70 180 {}
+L 4 70 -180 70 180 {}
+B 5 -92.5 -162.5 -87.5 -157.5 {name=vdd dir=inout}
+L 4 -90 -160 -70 -160 {}
+T {vdd} -65 -166 0 0 0.2 0.2 {}
+B 5 -92.5 -142.5 -87.5 -137.5 {name=vss dir=inout}
+L 4 -90 -140 -70 -140 {}
+T {vss} -65 -146 0 0 0.2 0.2 {}
+B 5 -92.5 -122.5 -87.5 -117.5 {name=ref dir=in}
+L 4 -90 -120 -70 -120 {}
+T {ref} -65 -126 0 0 0.2 0.2 {}
+B 5 -92.5 -102.5 -87.5 -97.5 {name=inject dir=in}
+L 4 -90 -100 -70 -100 {}
+T {inject} -65 -106 0 0 0.2 0.2 {}
+B 5 -92.5 -82.5 -87.5 -77.5 {name=hold dir=in}
+L 4 -90 -80 -70 -80 {}
+T {hold} -65 -86 0 0 0.2 0.2 {}
+B 5 -92.5 -62.5 -87.5 -57.5 {name=q1 dir=in}
+L 4 -90 -60 -70 -60 {}
+T {q1} -65 -66 0 0 0.2 0.2 {}
+B 5 -92.5 -42.5 -87.5 -37.5 {name=q3 dir=in}
+L 4 -90 -40 -70 -40 {}
+T {q3} -65 -46 0 0 0.2 0.2 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=q5 dir=in}
+L 4 -90 -20 -70 -20 {}
+T {q5} -65 -26 0 0 0.2 0.2 {}
+B 5 -92.5 -2.5 -87.5 2.5 {name=e7 dir=in}
+L 4 -90 0 -70 0 {}
+T {e7} -65 -6 0 0 0.2 0.2 {}
+B 5 -92.5 17.5 -87.5 22.5 {name=er dir=in}
+L 4 -90 20 -70 20 {}
+T {er} -65 14 0 0 0.2 0.2 {}
+B 5 -92.5 37.5 -87.5 42.5 {name=qb7 dir=in}
+L 4 -90 40 -70 40 {}
+T {qb7} -65 34 0 0 0.2 0.2 {}
+B 5 -92.5 57.5 -87.5 62.5 {name=qbr dir=in}
+L 4 -90 60 -70 60 {}
+T {qbr} -65 54 0 0 0.2 0.2 {}
+B 5 -92.5 77.5 -87.5 82.5 {name=p7 dir=in}
+L 4 -90 80 -70 80 {}
+T {p7} -65 74 0 0 0.2 0.2 {}
+B 5 -92.5 97.5 -87.5 102.5 {name=n7 dir=in}
+L 4 -90 100 -70 100 {}
+T {n7} -65 94 0 0 0.2 0.2 {}
+B 5 -92.5 117.5 -87.5 122.5 {name=rp dir=in}
+L 4 -90 120 -70 120 {}
+T {rp} -65 114 0 0 0.2 0.2 {}
+B 5 -92.5 137.5 -87.5 142.5 {name=rn dir=in}
+L 4 -90 140 -70 140 {}
+T {rn} -65 134 0 0 0.2 0.2 {}
+B 5 -92.5 157.5 -87.5 162.5 {name=vbn dir=in}
+L 4 -90 160 -70 160 {}
+T {vbn} -65 154 0 0 0.2 0.2 {}
+B 5 87.5 -162.5 92.5 -157.5 {name=xr dir=out}
+L 4 70 -160 90 -160 {}
+T {xr} 65 -166 0 1 0.2 0.2 {}
+B 5 87.5 -142.5 92.5 -137.5 {name=xrb dir=out}
+L 4 70 -140 90 -140 {}
+T {xrb} 65 -146 0 1 0.2 0.2 {}
+B 5 87.5 -122.5 92.5 -117.5 {name=m0p dir=out}
+L 4 70 -120 90 -120 {}
+T {m0p} 65 -126 0 1 0.2 0.2 {}
+B 5 87.5 -102.5 92.5 -97.5 {name=m0n dir=out}
+L 4 70 -100 90 -100 {}
+T {m0n} 65 -106 0 1 0.2 0.2 {}
+B 5 87.5 -82.5 92.5 -77.5 {name=dmp dir=out}
+L 4 70 -80 90 -80 {}
+T {dmp} 65 -86 0 1 0.2 0.2 {}
+B 5 87.5 -62.5 92.5 -57.5 {name=dmn dir=out}
+L 4 70 -60 90 -60 {}
+T {dmn} 65 -66 0 1 0.2 0.2 {}
+B 5 87.5 -42.5 92.5 -37.5 {name=vctl dir=out}
+L 4 70 -40 90 -40 {}
+T {vctl} 65 -46 0 1 0.2 0.2 {}
+T {@symname} -70 -200 0 0 0.25 0.25 {}
+T {@name} -70 185 0 0 0.25 0.25 {}

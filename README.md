@@ -2,7 +2,7 @@
 
 Sendel sizes current-starved delay lines on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8). It is proved on two blocks that share one delay cell: an edge-combining injection-locked frequency multiplier that turns a 39.375 MHz reference into the 315 MHz carrier of an OOK transmitter, and, for the next release, a ring-oscillator temperature and process sensor.
 
-This release holds the shared delay cell and the eight-cell ring, each drawn in xschem and laid out by Magic Tcl generators, with a start-up bench judged after extraction, and the Sendel program. Sendel builds per-corner device tables and the kit's mismatch from ngspice, sizes the delay cell and the coarse trim of the ring's bias for a plan (`plans/ring.tcl`), writes the sizes into the schematics through xschem and checks its prediction against ngspice on the ring. The multiplier's schematic holds the ring, its bias generator with the 3-bit coarse trim, the reference stage, the injection crossbar with its replica cell, nine squaring stages and the tracking loop (doc/notes/multiplier.md); its combiner and output buffer are not drawn yet, nor is its layout, and the sensor is not built yet. Every row they owe stands in signoff/pending.
+This release holds the shared delay cell and the eight-cell ring, each drawn in xschem and laid out by Magic Tcl generators, with a start-up bench judged after extraction, and the Sendel program. Sendel builds per-corner device tables and the kit's mismatch from ngspice, sizes the delay cell and the coarse trim of the ring's bias for a plan (`plans/ring.tcl`), writes the sizes into the schematics through xschem and checks its prediction against ngspice on the ring. The multiplier's schematic holds the ring, its bias generator with the 3-bit coarse trim, the reference stage, the injection crossbar with its replica cell, a link on every other ring link that carries the crossbar's gates, nine squaring stages and the tracking loop (doc/notes/multiplier.md); its combiner and output buffer are not drawn yet, nor is its layout, and the sensor is not built yet. Every row they owe stands in signoff/pending.
 
 ## On a fresh machine
 
@@ -17,7 +17,7 @@ To resize the delay cell and the trim after a change of the plan or the tables: 
 
 ## Sign-off
 
-`signoff run signoff/multiplier.toml` judges what make has built: DRC and LVS of both cells, extraction, the specification rows over the 35 corners, the lock files and the planted faults. The multiplier is not laid out, so its lock rows run on its schematic with the lock bench at every corner and stay open, its trim sweep and bias start-up run there as stretch rows, and tests/bias_start.test holds the bias start-up to every corner. Only a last line of SIGNOFF PASS means signed off. While rows of the specification are not met, the run ends in SIGNOFF OPEN and every open item is listed, with its reason, in signoff/pending. CI accepts OPEN or PASS and fails on FAIL or ERROR.
+`signoff run signoff/multiplier.toml` judges what make has built: DRC and LVS of both cells, extraction, the specification rows over the 35 corners, the lock files and the planted faults. The multiplier is not laid out, so its lock rows run on its schematic with the lock bench at every corner and stay open, its trim sweep, bias start-up and fine-range bench run there as stretch rows, and tests/bias_start.test holds the bias start-up to every corner. Only a last line of SIGNOFF PASS means signed off. While rows of the specification are not met, the run ends in SIGNOFF OPEN and every open item is listed, with its reason, in signoff/pending. CI accepts OPEN or PASS and fails on FAIL or ERROR.
 
 `signoff/multiplier.limits.toml` and `signoff/sensor.limits.toml` are the locked specification and are never edited.
 

@@ -90,65 +90,72 @@ Cell 0 is an ordinary delay cell of the ring, and the injection adds no stage to
 - Inside a window of a quarter period either side of cell 7's rise, the inputs of cell 0 (main and auxiliary stage together) take the outputs of the replica, and the inputs of the mirror dummy take cell 7's outputs.
 - Outside the window the two swap back, so cell 0 takes cell 7's outputs and the dummy takes the replica's.
 
-Cell 7 and the replica therefore always drive the inputs of exactly one delay cell, which is the load of every other phase node, and cell 0 switches like every other cell once the replica and cell 7 switch together. The window is the squared phase of cell 3 (from a quarter period before cell 7's rise to a quarter period after it) gated by `inject`, so with `inject` low cell 0 runs from cell 7 all the time, which is the free-running ring that the calibration measures.
+Cell 7 and the replica therefore always drive the inputs of exactly one delay cell through one closed transmission gate, with an open one beside it. The window is the squared phase of cell 3 (from a quarter period before cell 7's rise to a quarter period after it) gated by `inject`, so with `inject` low cell 0 runs from cell 7 all the time, which is the free-running ring that the calibration measures.
 
-The replica is a delay cell whose inputs come from a NAND of `ref` and `inject` and an inverter, so it gives a ring-like ramp a stage after the rise of `ref`. Its fall follows the fall of `ref`, half a period later, where the crossbar has already handed cell 0 back to cell 7, so the second half period is timed by the ring alone and the duty cycle of `ref` does not reach it. With `inject` low the replica stops.
+The replica is a delay cell driven from a NAND of `ref` and `inject` (`xn`) through two inverters: `xrb` drives its complement input and `xr`, one inverter later, its true input. Its two halves then switch in the order of a ring cell's, whose falling half leads its rising half (by 130 ps at cell 7 at tt). With both inputs on the NAND and its inverter, as before, the replica's halves were 48 ps apart against cell 7's 129 ps, and its differential crossing came out 50 ps later than the detector's balance point. Its fall follows the fall of `ref`, half a period later, where the crossbar has already handed cell 0 back to cell 7, so the second half period is timed by the ring alone and the duty cycle of `ref` does not reach it. With `inject` low the replica stops.
 
 Inside the window cell 0 follows the replica whatever cell 7 does, so the injection pulls either way, unlike an injector on the auxiliary stage alone. A first prototype that injected only through cell 0's auxiliary stage could hold a ring that ran fast but not one that ran slow, because the main stage, still driven by cell 7, overrode the weaker auxiliary stage. With the crossbar on the whole cell, cell 7's rise comes 16 e steps after the replica's for a free-running error e (cell 0 and the fifteen stages after it), and the loop nulls that time.
 
-The crossbar's gates cost more than their size suggests. They add the junctions of two transmission gates to cell 7's and the replica's outputs, and the RC of a gate in series with cell 0's inputs. Free-running at tt, code 3, with `inject` low (a scratch deck of the lock deck at 100 ps, one period from 0.75 us), cell 7's interval is 0.108 of a step longer than the ring's mean and cell 0's 0.052, and the other six are 0.026 short. The same runs on copies of the netlist changed as below (not committed) show where it comes from:
+### Links
+
+The crossbar's gates cost more than their size suggests. They add the junctions of two transmission gates to cell 7's and the replica's outputs, and the RC of a gate in series with cell 0's inputs. In the landing before this one no other link carried them, and cell 7's interval came out 0.10 of a step long in lock at tt, the floor of the DNL. Free-running at tt, code 3, with `inject` low (a scratch deck of the lock deck at 100 ps, one period from 0.75 us), cell 7's interval was 0.108 of a step longer than the ring's mean and cell 0's 0.052, and the other six 0.026 short. These runs on copies of that netlist (not committed) show where it came from:
 
 | change to the other seven links | cell 7 | cell 0 | others | ring frequency |
 |---|---|---|---|---|
-| none (the design) | +0.108 | +0.052 | -0.026 | 36.99 MHz |
+| none (the landing before) | +0.108 | +0.052 | -0.026 | 36.99 MHz |
 | an open transmission gate on each phase node (28 devices) | +0.079 | +0.050 | -0.021 | 35.87 MHz |
 | a closed transmission gate in series with each cell's inputs (28 devices) | +0.046 | +0.006 | -0.008 | 33.17 MHz |
 | both (56 devices) | +0.020 | +0.005 | -0.004 | 32.21 MHz |
 
-So most of it is the series gate's RC on a slow starved ramp, and balancing every link would cost 56 devices and 13% of frequency, which the coarse trim would then have to take back. In lock the loop cannot remove it, and it is the floor of the closed-loop DNL (cell 7's interval at +0.100 at tt, see Results). The plan's DNL budget has no share for it; it is the next thing to mend in the injection.
+Three ways out were weighed:
+
+| option | DNL it leaves | devices | frequency and current |
+|---|---|---|---|
+| every link with the crossbar's series gate and junctions | cell 7 -0.007, cell 0 +0.004 and -0.024 in lock at tt (below) | +56 | the ring runs about 13% slower at a code, so the calibration picks one code higher, and the block draws 70.1 uA at tt against 64.5 uA |
+| a wider crossbar with balanced junctions | the series gate's RC falls, but its junctions rise and still need the same dummies on every link | +56 or more | more capacitance on every node than the first |
+| an injector with no series switch: cell 0 with two full input stages, selected by series devices in their stacks | cell 0's output then carries a second stage's drains (about 1.4 fF, 7% of the node), and its stacks a further series device, both worth 0.02 to 0.07 of a step on cell 0 unless every cell carried them too | -36 (cell 0, dummy and crossbar replaced) | none, but a second delay cell to size and lay out, and its balance rests on sizing |
+
+The first is the only one whose balance holds by construction at every corner, since every link is then the same circuit, so it is the one drawn: xschem/link.sch holds one link, a closed transmission gate from the cell before (gates at the rails) with an open one in parallel, for the true and the complement phase, and the seven ring links 1 to 7 each have one. Every phase node then drives one closed and one open gate, as cell 7 and the replica do into the crossbar, and every cell's inputs sit behind one closed and one open gate, as cell 0's do. An open gate beside a closed one, rather than on the driving node only, gives the receiving node the crossbar's second set of junctions too; the landing before's "both" row (open gates on the driving nodes) left cell 7 at +0.020.
+
+In lock at tt, code 5, no mismatch (signoff run of this landing, reports/lock.md), the mean interval pattern over cycles 41 to 56 is cell 7 -0.007 on both edges, cell 0 +0.004 on its injected edge and -0.024 on its ring-timed edge, cell 1 -0.003, and the others +0.004. Cell 0's ring-timed interval is not set by the links: the replica and the mirror dummy switch at the fall of `ref`, together with cell 7's fall, and their switching reaches the ring through `vbn` and `vbp`. At 45% and 55% duty the short interval moves to cell 7's fall and to cell 1's rise (-0.022 each) and cell 0's ring-timed one returns to -0.010 (scratch runs), and 2 pF more on `vbp` took 0.005 off it.
 
 ## Tracking loop
 
-The detector compares the rise of cell 7 with the rise of the replica, both squared at the crossing of their two outputs by a squaring stage of the kind that every cell carries (six devices: a cross-coupled PMOS pair on two NMOS inputs and an output inverter). Cell 7's stage takes its inputs the other way round. In each stage one internal node falls first, pulled down by an input device (the fast node), and the other rises after it through the weak cross-coupled PMOS (the slow node): in the replica's stage the fast node is `outb` (qbr) and the slow one `early` (er); in cell 7's stage, with its inputs swapped, the fast node is `early` (e7) and the slow one `outb` (qb7). The detector is two NOR3 gates, each also gated by a window:
+The detector compares the rise of cell 7 with the rise of the replica, both squared at the crossing of their two outputs by a squaring stage of the kind that every cell carries (six devices: a cross-coupled PMOS pair on two NMOS inputs and an output inverter). In each stage one internal node falls first, pulled down by an input device (the fast node), and the other rises after it through the weak cross-coupled PMOS (the slow node). Cell 7's stage now takes its inputs the same way round as the replica's, so in both the fast node is `outb` (qb7, qbr), which also carries the stage's output inverter, and the slow node is `early` (e7, er). The detector is two NOR3 gates, each also gated by a window:
 
-- up (NOR3 of detb, qbr and qb7) from the replica's fast node until cell 7's slow node
-- down (NOR3 of detb, e7 and er) from cell 7's fast node until the replica's slow node
+- up (NOR3 of detb, qbr and e7) from the replica's fast node until cell 7's slow node
+- down (NOR3 of detb, qb7 and er) from cell 7's fast node until the replica's slow node
 
-so each pulse is the time error plus the delay from a stage's fast node to its slow node, the same for both, and the difference of the two widths is twice the time error, with no dead zone. In lock at tt both pulses are full swing, 218 ps (up) and 332 ps (down) wide. The detector window runs from the squared phase of cell 5 to that of cell 1, two steps either side of cell 7's rise, which limits a pump pulse to two steps when the ring is far off.
+so each pulse is the time error plus the delay from a loaded fast node to an unloaded slow node, the same for both, and the difference of the two widths is twice the time error. The landing before took cell 7's stage the other way round, so its up pulse ran from a loaded node to a loaded one and its down pulse between two unloaded ones; the two delays differ, which was part of the replica's 85 ps offset. The detector window runs from the squared phase of cell 5 to that of cell 1, two steps either side of cell 7's rise, which limits a pump pulse to two steps when the ring is far off.
 
-The pump's sources run all the time, 0.84/2 PMOS on `vbp` and 0.42/6 NMOS on `vbn` (each 0.15 of a main starving device), and switches steer each one either to `vctl` or to a dump node. A follower (a five-device amplifier with its tail on `vbn`) holds the dump node at `vctl` (8 mV below it at tt), so the sources' drains hardly move when a switch changes over. Inverters give each pair of switches its complementary gates.
+The pump's sources run all the time and switches steer each one either to `vctl` or to a dump node, which a follower (a five-device amplifier with its tail on `vbn`) holds at `vctl`, so the sources' drains hardly move when a switch changes over. Three things of the landing before unbalanced it:
+
+- The down switches were NMOS between `vctl` and the sink. `vctl` sits near `vbn`, 1.0 to 1.15 V, so with its gate at the supply an NMOS switch had no overdrive left, and at sf, -40 C, 1.71 V the sink's drain sat at 0.07 V. All four switches are now lvt PMOS of 0.42/0.35, which conduct there (standard PMOS did not either).
+- The up source was a PMOS on `vbp`, which sits in triode with its drain at `vctl`, while the down source, an NMOS on `vbn`, is saturated, so the two differed by corner. The up source is now a copy of the NMOS current: an NMOS of a third of the down source (0.42/18) on `vbn` feeds an lvt PMOS diode (1/4), copied three times into the up branch.
+- The follower's PMOS mirror and NMOS pair are now lvt, since at sf, -40 C, 1.71 V its standard devices ran out of headroom and the dump node sat 67 mV from `vctl`.
 
 The loop capacitor is a MIM capacitor of 8 by 8 um (0.128 pF) between `vctl` and `vbn`. The steering pair (below) sees the voltage across it, which the pump integrates, and a pump pulse moves `vbn` at once by its charge over the 0.65 pF or so of `vbn` instead of waiting for the vbn diode to follow `vctl`. That cancels most of the lag of `vbn`, about 1.5 reference cycles, which otherwise sets how high the loop gain can go.
 
-The loop moves the NMOS starving current only. A fine segment of 14 lvt units on `pg` (Mfine) feeds a PMOS pair: Msteer_b, whose gate is `vbn`, sends its share into the vbn diode, and Msteer_a, whose gate is `vctl`, sends the rest into a diode (Msink_d) whose copy (Msink_c) sinks it from the vbp branch. The vbp branch copies the vbn branch too (Mcopy), so it carries the output and the whole segment whatever `vctl` does, and `vbp` stays put. Both copies are 0.794 of the vbn diode (0.47/5.04 against 0.47/4), so that the vbp branch carries the vbn branch's middle current. The output keeps 20 units, so the middle of the fine range holds every code's current. A first version that steered the segment between the vbn diode and ground moved `vbp` through Mcopy as well, and `vbp`, with 2.9 pF on a 2 uA diode (0.19 us), then lagged the loop by about seven cycles and the loop rang for the whole run.
+The loop moves the NMOS starving current only. A fine segment of 14 lvt units on `pg` (Mfine) feeds a PMOS pair: Msteer_b, whose gate is `vbn`, sends its share into the vbn diode, and Msteer_a, whose gate is `vctl`, sends the rest into a diode (Msink_d) whose copy (Msink_c) sinks it from the vbp branch. The vbp branch copies the vbn branch too (Mcopy), so it carries the output and the whole segment whatever `vctl` does, and `vbp` stays put. Both copies are 0.794 of the vbn diode (0.47/5.04 against 0.47/4), so that the vbp branch carries the vbn branch's middle current. The output keeps 20 units, so the middle of the fine range holds every code's current.
 
-With `inject` low, or while the bias's `hold` is high, a switch ties `vctl` to `vbn`, so the capacitor holds no voltage and the loop sits at the middle of its fine range. `hold` is the boost signal of the bias (an inverter, Mhold_p and Mhold_n, on the boost's complement), so the loop starts when the boost ends, about 0.54 us after `enable` at tt (in reference cycle 21), with `vctl` at `vbn`, where the boost's copies match the branch they boost. An earlier preset to the core's node `vr` loaded the core with the loop capacitor and delayed its start.
+The pair's common source `ftail` sits a VSG above `vbn`, and at ss, -40 C, 1.71 V the pair of the landing before (lvt, 2/1) put it at 1.70 V, leaving the segment no headroom. The pair is now lvt 16/0.35: short enough for the short-channel drop of its threshold and wide enough for weak inversion, it needs 0.43 V of VSG at 1 uA at ss, -40 C against 0.74 V (DC runs of the device alone). A pair of 40/0.35 (0.39 V) left more headroom but steered its whole current within about 0.1 V, and the loop then slowed wherever it needed much of its range (fs, -40 C, 1.71 V crept from -0.13 to -0.15 V of `vctl` over cycles 36 to 57); 4/0.35 (0.48 V) ran out of headroom at ss, -40 C, 1.71 V with passives high.
 
-### What the first loop did
+With `inject` low, or while the bias's `hold` is high, a switch ties `vctl` to `vbn`, so the capacitor holds no voltage and the loop sits at the middle of its fine range. The switch is now an lvt PMOS (0.84/0.35, on while `run` is low): the NMOS of the landing before had too little overdrive at the level of `vbn`, and its `vctl` wandered by up to 60 mV during the hold at fs, -40 C, 1.71 V, which also moved the free-running calibration. `hold` is the boost signal of the bias (an inverter, Mhold_p and Mhold_n, on the boost's complement), so the loop starts when the boost ends, about 0.54 us after `enable` at tt (in reference cycle 21), with `vctl` at `vbn`, where the boost's copies match the branch they boost.
 
-The loop of the landing before this one had the same window and fine segment, and it did not settle (reports/lock.md of that landing: 46 cycles and 52 ps of drift at tt). Scratch runs of its netlist at tt, code 3, with the calibration left out and the loop's nodes written out, showed three causes, each mended above:
+### Runs behind the choices
 
-- Its detector took up from the replica's slow node to cell 7's output and down from cell 7's fast node to the replica's output, so each pulse was about one inverter delay wide in lock. Neither reached full swing (upb fell to 1.65 V, dn rose to 0.29 V), so the loop had a dead zone, and its balance point moved with the simulator's step.
-- Its pump switched the sources at the rails. Each time a switch closed, the node between switch and source charged or emptied, and that charge reached the 0.21 pF capacitor whatever the pulse's width, and went on reaching it for nanoseconds after the pulse as the node recovered through the long source. `vctl` rose by 18 mV over cycles 42 to 44, whose up pulses as written at the step added to 400 ps (about 3 mV of the pump's current), and fell by 52 mV over cycles 29 to 38, whose down pulses added to 300 ps. The step changed the figures: the same deck read 46 cycles and 59 ps of drift at 100 ps, 51 cycles and 15 ps at 50 ps, and 50 cycles and 8 ps at 25 ps.
-- Its `hold` ended at cycle 16, while the boost still ran until cycle 21. The loop pushed `vctl` up during the boost, which then ended with `vbp` about 10 mV from its final value, and `vbp` returned with its own 0.19 us, into the measured cycles. With `vctl` held at 1.12 V by a bench source from cycle 17 (the loop open, `inject` high), cell 7's phase against the reference still moved 20 ps a cycle at cycle 30 and 1.4 ps a cycle at cycle 60, while `vbp` rose by 7 mV.
+The changes above were chosen on scratch copies of the lock deck (the calibration and the lock transient at 50 ps as in benches/lock.sp, with more nodes written out) and of the netlist, changed by a script (neither is committed); benches/lock.tcl gave the figures, and a second script the mean interval of each edge over cycles 41 to 56 and the time from cell 7's differential crossing to the replica's. At tt, enable phase 0:
 
-With the new detector and the steering pump but the capacitor still from `vctl` to ground, the loop settled, but a loop gain above about 0.2 a cycle rang with a period of about 20 cycles, because `vbn` lags the steering pair: the loop capacitor between `vctl` and `vbn` removed that. The runs behind these choices, all at tt, code 3, enable phase 0, used scratch decks made from the lock deck of the landing before with the calibration left out, on copies of its netlist changed as listed (neither is committed), and benches/lock.tcl for the figures:
-
-| loop | step | lock cycles | drift (ps) | frequency error (ppm) | edge DNL |
+| netlist | code | lock cycles | drift (ps) | edge DNL | replica after cell 7 (ps) |
 |---|---|---|---|---|---|
-| first loop, as landed before | 100 ps | 46 | 59.3 | 251 | 0.102 |
-| first loop | 50 ps | 51 | 15.1 | 128 | 0.104 |
-| first loop | 25 ps | 50 | 8.2 | 97 | 0.100 |
-| new detector and steering pump, 0.21 pF to ground, hold as before | 100 ps | 34 | 8.9 | 40 | 0.099 |
-| the same | 50 ps | 34 | 13.3 | 60 | 0.100 |
-| the same with 0.105 pF (twice the gain) | 50 ps | 35 | 18.8 | 101 | 0.100 |
-| 0.21 pF to ground, hold at the end of the boost | 50 ps | 39 | 8.5 | 18 | 0.119 |
-| 0.21 pF MIM between `vctl` and `vbn`, hold at the end of the boost | 50 ps | 33 | 8.0 | 41 | 0.100 |
-| 0.128 pF MIM between `vctl` and `vbn` (this landing) | 50 ps | 30 | 1.6 | 12 | 0.100 |
-| the same | 100 ps | 30 | 12.0 | 64 | 0.099 |
-| 0.098 pF MIM between `vctl` and `vbn` | 50 ps | 30 | 2.1 | 15 | 0.100 |
+| the landing before | 3 | 30 | 1.6 | 0.100 | 87 |
+| links | 5 | 27 | 0.05 | 0.044 | 107 |
+| links, detector the same way round | 5 | 28 | 0.06 | 0.036 | 93 |
+| and PMOS down switches | 5 | 26 | 0.37 | 0.026 | 57 |
+| and the replica's true input one inverter later | 5 | 27 | 0.24 | 0.025 | 47 |
+| and the up source mirrored from the NMOS, lvt switches, lvt follower, lvt preset, lvt pair 16/0.35 (this landing) | 5 | 29 | 0.83 | 0.024 | 37 |
 
-The two rows of 0.128 pF are why the lock transient now runs at 50 ps: at 100 ps the same circuit reads 12 ps of drift, and `vctl` keeps falling by about 0.4 mV a cycle to the end of the run, where at 50 ps it stays within 0.1 mV. The check of 50 ps against a run four times finer (the plan's rule) is not made yet.
+Before the lvt switches and follower, sf, -40 C, 1.71 V read 528 ppm, 110 ps of drift and a DNL of 0.16 with the replica 175 ps late; with them 4 ppm, 0.6 ps, 0.018 and 14 ps.
 
 ### Hand calculation
 
@@ -156,20 +163,13 @@ The two rows of 0.128 pF are why the lock transient now runs at 50 ps: at 100 ps
 |---|---|---|
 | time error per free-running error | 16 e steps of 1.587 ns | 25.4 ns x e |
 | net pump charge per cycle | 2 I_p t | |
-| pump current I_p | 0.15 of the main starving current of code 3 (about 9.3 uA) | 1.4 uA |
+| pump current I_p | the down source, 0.15 of the main starving current of code 3 (about 9.3 uA), and the up source its mirrored copy | 1.4 uA |
 | loop capacitor | MIM, 64 um2 at 2 fF/um2, between `vctl` and `vbn` | 0.128 pF |
-| fine-range slope K | free-running at code 3, `vctl` forced 0.15 V either side of `vbn` (see below) | 0.69 per volt of `vctl` - `vbn` |
-| loop gain per cycle | 2 I_p x 25.4 ns x K / C | 0.38, a time constant of 2.6 cycles |
-| settling | 20 cycles from the end of the boost in cycle 21 to cycle 41 | (1 - 0.38)^20, 7e-5 of the starting error |
-| largest correction per cycle | a pulse of two steps, 1.4 uA x 3.2 ns / 0.128 pF | 35 mV across the capacitor |
-| ripple | up and down pulses of 218 and 332 ps in lock, about 0.4 fC each, which cancel within the cycle | 3 mV across the capacitor and 0.6 mV on `vbn` for about 0.3 ns a cycle |
-| fine range | NMOS current +/-7 units of 27 (+/-26%, +/-23% with bit 0 set) | -13.7% to +11.6% of frequency at 0.3 V either side |
+| loop gain per cycle | 2 I_p x 25.4 ns x K / C, with K the fine range's slope below | 0.38 for K = 0.69 per volt (the landing before); the new pair steers more steeply near the middle |
+| fine range | NMOS current +/-7 units of 27: the pair in weak inversion sends all but 1.2% of the segment one way at 0.15 V (over four times n kT/q), so +/-25.3% of NMOS current, and about half of it in frequency | +/-12.7% at 0.15 V either side |
+| headroom of the fine segment at ss, -40 C, 1.71 V | `vbn` in lock 1.10 to 1.15 V at codes 4 and 5, plus the pair's VSG at 1 uA (0.43 V) | `ftail` about 1.57 V by hand, 1.63 to 1.64 V in the lock runs, so 70 to 80 mV for Mfine, which in weak inversion at -40 C needs about 4 kT/q = 80 mV |
 
-The runs agree with the gain: at tt from enable phase 0 (50 ps step, the scratch deck of the table above) the time error at the detector fell by a factor of about 0.65 a cycle from cycle 24 to 30, a gain of about 0.35. The pump currents differ: up and down pulses balance at 218 and 332 ps, so the up source carries about 1.5 times the down source, and the replica then crosses 85 ps after cell 7 in lock, which adds about 0.05 of a step to cell 0's injected interval. A down source of 0.42/4 would balance them; it is not tried yet.
-
-Sendel sizes the segment (Sendel sizing notes, Sizing procedure) on the rule that the NMOS current alone moves the frequency by about half its own change, since a stage's delay is the mean of its rising and falling ramps. For the plan's fine range of 10% it asks for +/-20% of NMOS current with bit 0 set, which gives 14 units. The schematic moved more than the rule predicts: -13.7% and +11.6% at code 3, against the 9.3% that half the largest coarse step needs (reports/trim.md).
-
-The fine range was measured at tt on the schematic of this step with the preset switch (Mpreset) deleted from a copy of the netlist, free-running at code 3 with `inject` low, and `vctl` forced 0, 0.15 and 0.3 V either side of `vbn` by a bench source; three periods from 0.8 us gave 31.95, 32.91, 37.03, 40.58 and 41.32 MHz. That deck is not committed. With the preset in place a forced `vctl` pulls `vbn` through the switch, which stops the ring below the middle.
+The fine range bench (below) reads +16.3% and -14.4% at tt, against 12.7% by hand (tests/signoff_lock.test holds it within 35%).
 
 ## Lock bench
 
@@ -178,21 +178,31 @@ benches/lock.sp is a signoff deck that reads `fref`, `duty` and `enable_phase` (
 1. Calibration: `inject` low at the middle code 3, `enable` at 20 ns, 0.95 us at a 200 ps step (the trim sweep's step). The free-running frequency over three periods from 0.8 us, after the bias has settled, and the code ratio of the plan (1.1463) give the code nearest the reference, `trim_code`, and the chosen code's free-running error, `trim_error_pct`. The error is computed from the middle code's frequency and the ratio, so away from code 3 it carries the ratio's own error (reports/trim.md gives the measured steps).
 2. Lock: from `enable` low with the bias off, at the chosen code with `inject` high, `enable` rising `enable_phase` of a period after a reference edge, 100 ps ahead of it, then 57 reference cycles at a 50 ps step.
 
+In the open-loop run (`loop_open` = 1) a third transient runs the chosen code free, as the calibration does, and prints its measured error, `code_error_pct`. At tt the printed trim error of code 5 is +3.58% while the code runs at +0.43%, since the real step from code 3 to code 5 is smaller than the plan's ratio squared; the open-loop DNL is compared with the measured error (tests/signoff_lock.test).
+
 benches/lock.tcl reads the second transient's waveforms and prints the figures of the limits file on the ring's 16 phases (the zero crossings of true minus complement of the eight cells): `lock_cycles`, `frequency_error_ppm`, `phase_drift_ps` (taken on the same 16 edges of cycles 41 and 56), `edge_dnl` over the 256 intervals of cycles 41 to 56, and `supply_current_ua` from cycle 41 to 56. Its arithmetic is tested on synthetic edge lists in tests/lock_measure.test, each figure against a hand calculation. With `loop_open` = 1 a 1 kohm conductance of the bench holds `vctl` at `vbn`, which the pump's 1.4 uA cannot move, so the loop is open at the middle of its fine range.
 
-The deck saves only the vectors that its control script reads, since eight runs that kept every node shared the machine's memory bandwidth badly (reports/ci_budget.md). The lock transient runs at 50 ps, the step that the plan gives the drift and interval rows. The landing before ran it at 100 ps to save time, but the loop of this landing reads 12 ps of drift at 100 ps against 1.6 ps at 50 ps (Tracking loop, table of runs), so 100 ps would fail the drift row on the step alone. The cost of a run and of the CI run is in reports/ci_budget.md. The check of 50 ps against a run four times finer is not made yet (design review R15), so the figures below carry the step's own error.
+The deck saves only the vectors that its control script reads, since eight runs that kept every node shared the machine's memory bandwidth badly (reports/ci_budget.md). The lock transient runs at 50 ps, the step that the plan gives the drift and interval rows. The landing before ran it at 100 ps to save time, but the loop of this landing reads 12 ps of drift at 100 ps against 1.6 ps at 50 ps (Tracking loop, table of runs), so 100 ps would fail the drift row on the step alone. The cost of a run and of the CI run is in reports/ci_budget.md. The check of 50 ps against a run four times finer is not made on this landing's deck (design review R15), so the figures below carry the step's own error; the review's run of the landing before's tt deck at 12.5 ps moved the frequency by 9.9 ppm and the intervals by under 0.001 of a step.
+
+## Fine range bench
+
+benches/fine_range.sp starves the ring cell (the laid-out ring, without the block's links, squaring stages and wiring, so it runs near 78 MHz at tt) from the bias at the middle code and forces `vctl` 0.15 V below `vbn`, at `vbn` and 0.15 V above, 1.3 us each, by a bench source that takes the place of the loop capacitor. Six periods from 0.9 us into each setting give the frequency, and the deck prints the change each way against the middle, `down_pct` and `up_pct`. The stretch rows `fine_range_down` and `fine_range_up` run it at the fifteen 1.71 V corners, the four passive crossings and tt. In the block the fine range is what the loop can add to a code's frequency, and it must exceed half the largest coarse step of reports/trim.md (9.3%) both ways.
 
 ## Results
 
-The signoff run of this landing ran the lock bench at every place of the lock rows on the schematic; reports/lock.md holds the table (`make lock-study` makes the same runs and section). In short:
+The lock study of this landing (`make lock-study`, the lock bench on the schematic at every place of the lock rows) is in reports/lock.md. In short:
 
-- At tt the block locks from enable in 29 or 30 cycles at each of the eight enable phases, with 1.3 to 1.8 ps of drift over cycles 41 to 56, a frequency error of 12 ppm and an edge DNL of 0.100. At both ends of the lock range it locks in 30 and 28 cycles with 1.8 and 1.6 ps of drift, and at 45% and 55% duty the DNL is 0.100 and 0.118. The landing before read 43 to 46 cycles and 52 ps at tt.
-- 23 of the 35 corners meet every lock row. The other twelve fall in two groups. At 1.71 V and -40 C (tt, ss and sf, and both ss crossings) and at ss and sf, 27 C, 1.71 V the loop has no fine range left: at ss, -40 C, 1.71 V the common source of the steering pair (`ftail`) sits at 1.70 V, so the fine segment's source has no headroom, `vctl` runs to 1.67 V without moving `vbn`, and the frequency error reaches 1571 ppm, the drift 384 ps and the DNL 0.69 (a scratch run of that corner's deck with the nodes written out; the other corners of the group were not looked at node by node). At fs, 125 C and at tt, 125 C, 1.89 V the loop settles later (34 to 38 cycles) and the drift is 10.7 to 52 ps; at ss, 125 C, 1.71 V and fs, -40 C, 1.71 V the DNL is 0.166 and 0.163, with the crossbar's share (Injection) at about 0.10 of it.
-- Cell 7's interval sets the DNL wherever the loop settles: +0.100 of a step at tt, the crossbar's load (Injection), which the loop cannot see. The detector's offset (the replica 85 ps after cell 7) adds about 0.05 to cell 0's injected interval, below cell 7's.
-- With the loop held open at tt the calibration picked code 3 at -5.89% and the DNL was 0.842, about 15 times the error (15e = 0.883, 7e = 0.412), as cell 0 takes the error of the fifteen other stages; closed, it was 0.100 (tests/signoff_lock.test).
-- The mean supply current at tt over cycles 41 to 56 is 64.5 uA for everything built so far, 4.4 uA more than the landing before, most of it the pump's sources and its follower, which now run all the time.
+- At tt the calibration picks code 5 (the links slow the ring, so it is one or two codes higher than before), and the block locks from enable in 28 or 29 cycles at each of the eight enable phases, with 0.3 to 0.7 ps of drift, 3 ppm and an edge DNL of 0.024 (0.100 before). Both ends of the lock range lock in 28 and 30 cycles with under 1 ps of drift and a DNL of 0.024, and at 45% and 55% duty the DNL is 0.021. The replica crosses 37 ps after cell 7 (85 ps before), a scratch run's figure.
+- 30 of the 35 corners meet every lock row of the limits file (23 before), and the worst DNL is 0.145 (0.99 before). The DNL is within 0.05 at 31 corners and within 0.03 at 25.
+- Five places miss. At ss, -40 C, 1.71 V and its crossing with passives high (drift 16.4 and 23.6 ps, DNL 0.084 and 0.145) and, less, at sf, -40 C, 1.71 V (DNL 0.071) the loop runs out of fine range upward. The steering pair has headroom now, but the vbp branch's copy devices (Mcopy on `vbn`, Msink_c on the sink's gate) sit in triode with their drains at `vbp`, 0.30 V there, so their sum no longer stays fixed while the segment is steered, and `vbp` moves against the fine segment. A forced-`vctl` run of the block with the preset removed (scratch, ss, -40 C, 1.71 V, code 5) read `vbp` 0.295, 0.303 and 0.316 V and a frequency change of -7.5% and +3.0% at 0.15 V either side, against -10.5% and +11.9% at tt. At ss, 125 C, 1.71 V (drift 42.1 ps), fs, 125 C, 1.71 V (43 cycles, 10.9 ps) and tt, 125 C, 1.89 V (11.0 ps) the loop settles after the boost ends in cycle 21 and is still following `vbp` as it returns from the boost.
 
-So at tt the core meets the lock, drift and DNL rows from every enable phase. What misses is the fine segment's headroom at 1.71 V and low temperature, which the bias must mend (its steering pair took 0.66 V of VSG above `vbn` at ss, -40 C, 1.71 V), the slower settling at the hot fs corners, and the crossbar's load on cell 7, which holds the DNL near 0.10 everywhere and leaves little of the 0.15 for mismatch.
+Attempts on these that are not in this landing, all scratch runs of the lock deck on changed copies of the netlist:
+
+- The vbp branch sinking a copy of a diode of its own, fed by 7 + 1 lvt units from `pg` at low density, so that it stays saturated and the steering no longer reaches `vbp` (4 devices, about 0.5 uA): `vbp` then held within 1 mV over the forced range, and ss, -40 C, 1.71 V read -7.3% and +11.7%. But `vbp` fell (0.22 V there, 0.42 V at tt), the PMOS starving current rose to what the branch ratio asks, and the replica's waveform no longer matched cell 7's: at tt the replica crossed 69 ps after cell 7 and the DNL was 0.045. A pre-replica delay cell with a link in front of the replica (36 devices) made the replica's input ring-like again (7 ps), but its own switching took 0.018 off cell 7's interval, and the DNL at tt was 0.035 to 0.039.
+- The loop started in cycle 12 instead of 21 (its hold driven by a bench source): ss, 125 C, 1.71 V went from 37 cycles and 41 ps to 28 cycles and 15 ps, and fs, 125 C, 1.71 V kept 38 cycles but its drift fell to 3.8 ps. This needs a hold that ends before the boost, and the boost's copies then no longer match the branch while the loop moves `vctl`.
+- A larger (0.256 pF) or smaller (0.064 pF) loop capacitor did not help at 125 C: the smaller one rang at fs, 125 C, 1.71 V (469 ppm).
+
+So the next step on the bias is a vbp branch whose sink stays saturated without strengthening the PMOS side, for example a copy at the vbn branch's own density with a cascode, and on the loop a hold that ends earlier than the boost.
 
 ## Supply current at tt, 27 C, 1.8 V
 
@@ -208,23 +218,24 @@ Measured on the schematic. The bias figures of the first table are from a DC ope
 | ring at code 2 (37.1 MHz) | 28.0 uA | 34 uA |
 | ring scaled to 39.375 MHz | 29.7 uA | |
 
-With the fine segment, a DC operating point of the bias at code 3 with `vctl` at `vbn` draws 7.22 uA (Mfine 0.98 uA, of which 0.50 uA reaches the sink, vbn diode 2.30 uA, vbp diode 2.19 uA), inside the 8 uA line. The lock bench's `supply_current_ua` is the whole block locked, over cycles 41 to 56 (see Results): 64.5 uA at tt. The parts of the block share one supply in the schematic, so the split of that current between the replica and mirror dummy (9 uA line with the detector's squaring stage), the reference stage, detector and pump (6 uA line) and the squaring stages (12 uA line) is not measured at this step. By hand, the pump's up source (about 2.1 uA, from the balance of its pulses) and the follower's tail (about 1.4 uA) draw about 3.5 uA from the supply all the time, which leaves about 2.5 uA of the 6 uA line for the reference stage and the detector, against the 3.1 uA that the plan gives the reference stage alone; the line is likely missed, and the split is to be measured.
+With the fine segment, a DC operating point of the bias at code 3 with `vctl` at `vbn` draws 7.22 uA (Mfine 0.98 uA, of which 0.50 uA reaches the sink, vbn diode 2.30 uA, vbp diode 2.19 uA), inside the 8 uA line; the wider steering pair of this landing does not change it. The lock bench's `supply_current_ua` is the whole block locked, over cycles 41 to 56: 70.1 uA at tt, 5.6 uA more than the landing before, because the links slow the ring and the calibration picks code 5 instead of 3, and because the up source's mirror adds a third of the pump current. The parts of the block share one supply in the schematic, so the split of that current between the replica and mirror dummy (9 uA line with the detector's squaring stage), the reference stage, detector and pump (6 uA line) and the squaring stages (12 uA line) is not measured at this step; by hand the pump's two sources, its mirror and the follower draw about 4 uA all the time.
 
 ## Devices and area
 
 | part | MOS devices | line |
 |---|---|---|
 | ring, 8 delay cells and the enable inverter | 226 | |
+| links of cells 1 to 7 | 56 | |
 | replica and mirror dummy | 56 | |
 | squaring stages, 8 of the ring and 1 of the replica | 54 | at most 6 a stage |
-| reference stage (NAND and inverter) | 6 | |
-| run logic and `inject` inverter | 8 | |
+| reference stage (NAND and two inverters) | 8 | |
+| run logic and `inject` inverter | 6 | |
 | crossbar window and crossbar | 22 | |
 | detector window | 8 | |
 | phase detector (two NOR3) | 12 | at most 12 |
-| pump: switch inverters 4, sources and switches 6, dump follower 5 | 15 | |
+| pump: switch inverters 4, up mirror 3, down source 1, switches 4, dump follower 5 | 17 | |
 | loop capacitor and preset | 1 and a MIM capacitor | |
 | bias, trim, fine segment and hold | 48 and 2 resistors | |
-| multiplier | 456, 2 resistors and a MIM capacitor | |
+| multiplier | 514, 2 resistors and a MIM capacitor | |
 
 The bias has 172 um2 of gate area counting every unit before the fine segment and its sink (about 30 um2 more). Nothing of this step is laid out, so the area is not measured. The resistor alone takes 630 um by 0.35 um of poly, about 700 um2 as a folded strip, and the bias devices perhaps as much again, against the line of 2500 um2 for the bias and trim mirror. The loop capacitor is a MIM capacitor of 64 um2 (8 by 8 um), well inside the plan's 1000 um2 for a 1 pF capacitor, because the loop needs only 0.128 pF; on metal 3 and 4 it can sit over the loop's devices. The landing before used a 5/5 um NMOS gate to ground, which cannot sit between `vctl` and `vbn`: with 0.1 V or so across it, it would be below threshold.
