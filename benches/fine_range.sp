@@ -17,23 +17,25 @@ xring vdd 0 vbp vbn enable p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 ring
 
 * FORCED FINE CONTROL
 * in the block the loop capacitor holds vctl against vbn; here a bench
-* source holds it 0.15 V below vbn, at vbn, then 0.15 V above, 1.3 us each
+* source holds it 0.15 V below vbn for 1.3 us from the start, then at vbn
+* and 0.15 V above for 0.6 us each
 evctl vctl forced vbn 0 1
-vforced forced 0 pwl(0 -0.15 1.3u -0.15 1.3001u 0 2.6u 0 2.6001u 0.15)
+vforced forced 0 pwl(0 -0.15 1.3u -0.15 1.3001u 0 1.9u 0 1.9001u 0.15)
 
 .save v(p0) v(n0)
 
 .control
 set num_threads=1
-* each setting reads six whole periods from 0.9 us after its start, when
-* the bias has settled, as the trim sweep does
-tran 200p 3.9u
+* six whole periods from 0.9 us, when the bias has settled from enable, and
+* from 0.4 us after each later step, about eight time constants of vbn and
+* two of vbp, which the steering should not move
+tran 200p 2.5u
 meas tran down_first when v(p0)=v(n0) rise=1 from=0.9u
 meas tran down_last when v(p0)=v(n0) rise=7 from=0.9u
-meas tran middle_first when v(p0)=v(n0) rise=1 from=2.2u
-meas tran middle_last when v(p0)=v(n0) rise=7 from=2.2u
-meas tran up_first when v(p0)=v(n0) rise=1 from=3.5u
-meas tran up_last when v(p0)=v(n0) rise=7 from=3.5u
+meas tran middle_first when v(p0)=v(n0) rise=1 from=1.7u
+meas tran middle_last when v(p0)=v(n0) rise=7 from=1.7u
+meas tran up_first when v(p0)=v(n0) rise=1 from=2.3u
+meas tran up_last when v(p0)=v(n0) rise=7 from=2.3u
 let f_down = 6 / (down_last - down_first)
 let f_middle = 6 / (middle_last - middle_first)
 let f_up = 6 / (up_last - up_first)

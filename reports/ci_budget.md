@@ -1,14 +1,28 @@
 # CI budget
 
-The plan's budget line is 45 minutes of CI on 8 cores, with the 2-core figure given beside it; CI itself stops a run at 120 minutes and must end within 60. This report holds the measured times of the latest landing, the rebuilt tracking loop of the multiplier with its lock bench at 50 ps, and keeps the figures of the landings before it.
+The plan's budget line is 45 minutes of CI on 8 cores, with the 2-core figure given beside it; CI itself stops a run at 120 minutes and must end within 60. This report holds the measured times of the latest landing, the links that balance the multiplier's ring and the rebuilt pump, and keeps the figures of the landings before it.
 
 ## Lock bench of this landing
 
-This landing rebuilds the tracking loop and moves the lock transient from 100 ps to 50 ps, because the new loop reads 12 ps of drift at 100 ps against 1.6 ps at 50 ps at tt (multiplier notes, Tracking loop). The lock bench (benches/lock.sp) runs on the multiplier's schematic, now 456 MOS devices, 2 resistors and a MIM capacitor, with 18 wiring capacitors of the bench: a calibration transient of 0.95 us at 200 ps and a lock transient of 1.56 us at 50 ps. In the signoff run below, with eight runs side by side, a run took 7 min 14 s of wall time (1 min 35 s of calibration and 5 min 39 s of lock), against about 6 minutes at 100 ps for the landing before. The signoff run holds 48 of them (35 corners, eight enable phases at tt, two lock-range references, two duty cycles and the open-loop run), six rounds of eight on 8 cores.
+This landing gives every link of the ring the injection crossbar's gates and rebuilds the pump (multiplier notes, Injection and Tracking loop). The multiplier's schematic now holds 514 MOS devices, 2 resistors and a MIM capacitor, 58 devices more than the landing before: 56 in the seven links, 2 in the reference stage, 2 in the pump's up mirror, and 2 fewer in the run logic. The signoff run gains the fine range bench (benches/fine_range.sp, 20 runs of the bias and the extracted ring, 2.5 us at 200 ps) and a third transient in the open-loop lock run.
+
+| run | CPU (user) | how measured |
+|---|---|---|
+| lock bench at tt, this landing | 127.7 s, of which 102.2 s of lock analysis (31953 time points, 110201 iterations) | `ngspice -b` on a copy of the tt run folder of the CI run below, with `rusage all` after the lock transient; the landing before's tt folder ran beside it |
+| lock bench at tt, the landing before | 112.8 s, of which 90.2 s of lock analysis (31953 time points, 109466 iterations) | the same, beside it |
+| fine range bench at tt | 34 s | `time signoff sim signoff/multiplier.toml fine_range --corner tt`, alone |
+
+So a lock run costs 13% more, as its device count does. Eight lock runs side by side cost more than one alone: in the CI run below each took about 2.5 minutes of wall time, eight at a time.
+
+The CI run of commit f0b7eaf on this machine (`git clone /work/main ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `334 passed, 0 failed` and `SIGNOFF OPEN` (drc, lvs, pex and faults pass; spec open only on pending rows) in 26 min 59 s of wall time and 168 min 28 s of user CPU, with 1334 s in the spec group and 110 s in the faults. Its fine range bench held each setting for 1.3 us (3.9 us a run, about 48 s of wall time eight at a time); the bench now holds the later two for 0.6 us. This machine is not the one of the landings before: the landing before's tt lock run took 113 s of CPU here against 244 s there (4 min 4 s alone). Scaled by that ratio, the CI run would take about 363 CPU minutes there, and at the landing before's 6.4 CPU minutes a minute of wall time, about 57 minutes on 8 cores, past the plan's 45-minute line and close to CI's 60, and about 3 hours on 2 cores, past the 120-minute stop. The restructuring that the plan asks for above 45 minutes (short runs from a charged loop capacitor for the rows that do not count lock from enable, the step each row needs, the core check in .ci/run) is the work of design review R14 and is not done here.
+
+### The landing before: rebuilt tracking loop
+
+That landing rebuilt the tracking loop and moved the lock transient from 100 ps to 50 ps, because its loop read 12 ps of drift at 100 ps against 1.6 ps at 50 ps at tt (multiplier notes, Tracking loop). Its lock bench ran on the multiplier's schematic, then 456 MOS devices, 2 resistors and a MIM capacitor, with 18 wiring capacitors of the bench: a calibration transient of 0.95 us at 200 ps and a lock transient of 1.56 us at 50 ps. In the signoff run below, with eight runs side by side, a run took 7 min 14 s of wall time (1 min 35 s of calibration and 5 min 39 s of lock), against about 6 minutes at 100 ps for the landing before. The signoff run holds 48 of them (35 corners, eight enable phases at tt, two lock-range references, two duty cycles and the open-loop run), six rounds of eight on 8 cores.
 
 The signoff run itself (`time signoff run signoff/multiplier.toml`, on the working tree that became commit 3ffea5a) took 56 min 24 s of wall time and 364 min 33 s of user CPU and ended SIGNOFF OPEN, with 3083 s in the spec group and 299 s in the faults; a scratch simulation of about 5 CPU minutes shared the machine during it. Against the landing before (49 min 11 s and 301 min 27 s for the same command) that is 21% more CPU. The CI run of commit 6c60ce2 (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `329 passed, 0 failed` and `SIGNOFF OPEN` but took 63 min 23 s of wall time and 412 min 39 s of user CPU, past CI's 60 minutes. A lock run alone took 4 min 4 s, but eight side by side took 7 min 14 s each: ngspice kept every node of the block at every time point, and eight runs shared the memory bandwidth. The deck now saves only the vectors its control script reads (benches/lock.sp, SAVED VECTORS). Eight copies of the tt run side by side then took 4 min 54 s to 5 min 17 s each, and one alone 3 min 51 s, with the same figures to the last digit (`ngspice -b` on a copy of the tt run folder of the signoff run, with and without the `.save` lines). The CI run of commit 0be492a, which carries that change (same command, all 8 cores, nothing else running), ended with `329 passed, 0 failed` and `SIGNOFF OPEN` in 45 min 19 s of wall time and 289 min 3 s of user CPU, 19 s past the plan's 45-minute line and 18 minutes less than the run before it. Projected on 2 cores from the user CPU it would take about 2 hours 25 minutes, past CI's 120-minute stop; no run was held to 2 cores. The restructuring that the plan asks for above 45 minutes (short runs from a charged loop capacitor for the rows that do not count lock from enable, the step each row needs, the core check) is the work of design review R14 and R15 and is not done here.
 
-### The landing before: injection and first tracking loop
+### Two landings before: injection and first tracking loop
 
 The lock bench (benches/lock.sp) runs on the multiplier's schematic, 446 MOS devices and 2 resistors with 18 wiring capacitors of the bench: a calibration transient of 0.95 us at 200 ps and a lock transient of 1.56 us at 100 ps. In the signoff run of the working tree of that landing (`signoff run signoff/multiplier.toml`, all 8 cores, with other simulations sharing the machine for part of it) a run took about 6 minutes of wall time with eight runs side by side, so about 6 CPU minutes. The signoff run holds 49 of them: 35 corners, eight enable phases at tt, two lock-range references, two duty cycles, the open-loop run and the tt run again under each of its rows' names where signoff keeps them apart. That is about 290 CPU minutes, 37 minutes on 8 cores and about 2 hours 25 minutes on 2, on top of the landing before (57 CPU minutes).
 

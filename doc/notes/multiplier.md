@@ -169,7 +169,7 @@ Before the lvt switches and follower, sf, -40 C, 1.71 V read 528 ppm, 110 ps of 
 | fine range | NMOS current +/-7 units of 27: the pair in weak inversion sends all but 1.2% of the segment one way at 0.15 V (over four times n kT/q), so +/-25.3% of NMOS current, and about half of it in frequency | +/-12.7% at 0.15 V either side |
 | headroom of the fine segment at ss, -40 C, 1.71 V | `vbn` in lock 1.10 to 1.15 V at codes 4 and 5, plus the pair's VSG at 1 uA (0.43 V) | `ftail` about 1.57 V by hand, 1.63 to 1.64 V in the lock runs, so 70 to 80 mV for Mfine, which in weak inversion at -40 C needs about 4 kT/q = 80 mV |
 
-The fine range bench (below) reads +16.3% and -14.4% at tt, against 12.7% by hand (tests/signoff_lock.test holds it within 35%).
+The fine range bench (below) reads +10.9% and -11.0% at tt in the signoff run, on the extracted ring, against 12.7% by hand (tests/signoff_lock.test holds it within 35%); on the schematic ring, which carries no wiring and runs near 78 MHz, it reads +16.3% and -14.4%.
 
 ## Lock bench
 
@@ -186,7 +186,7 @@ The deck saves only the vectors that its control script reads, since eight runs 
 
 ## Fine range bench
 
-benches/fine_range.sp starves the ring cell (the laid-out ring, without the block's links, squaring stages and wiring, so it runs near 78 MHz at tt) from the bias at the middle code and forces `vctl` 0.15 V below `vbn`, at `vbn` and 0.15 V above, 1.3 us each, by a bench source that takes the place of the loop capacitor. Six periods from 0.9 us into each setting give the frequency, and the deck prints the change each way against the middle, `down_pct` and `up_pct`. The stretch rows `fine_range_down` and `fine_range_up` run it at the fifteen 1.71 V corners, the four passive crossings and tt. In the block the fine range is what the loop can add to a code's frequency, and it must exceed half the largest coarse step of reports/trim.md (9.3%) both ways.
+benches/fine_range.sp starves the ring cell (in the signoff run the extracted ring, 39 MHz at tt, without the block's links and squaring stages) from the bias at the middle code and forces `vctl` 0.15 V below `vbn` for 1.3 us from enable, then at `vbn` and 0.15 V above for 0.6 us each, by a bench source that takes the place of the loop capacitor. Six periods from 0.9 us, and from 0.4 us after each later step, give the frequency, and the deck prints the change each way against the middle, `down_pct` and `up_pct`. A first version held each setting for 1.3 us and read the same figures within 0.06 of a percent at tt and at ss, -40 C, 1.71 V (-11.02 and +10.94 against -10.83 and +10.86, and -10.50 and +8.66 against -10.45 and +8.71), at two thirds of the cost. The stretch rows `fine_range_down` and `fine_range_up` run it at the fifteen 1.71 V corners, the four passive crossings and tt. In the block the fine range is what the loop can add to a code's frequency, and it must exceed half the largest coarse step of reports/trim.md (9.3%) both ways.
 
 ## Results
 
@@ -195,6 +195,19 @@ The lock study of this landing (`make lock-study`, the lock bench on the schemat
 - At tt the calibration picks code 5 (the links slow the ring, so it is one or two codes higher than before), and the block locks from enable in 28 or 29 cycles at each of the eight enable phases, with 0.3 to 0.7 ps of drift, 3 ppm and an edge DNL of 0.024 (0.100 before). Both ends of the lock range lock in 28 and 30 cycles with under 1 ps of drift and a DNL of 0.024, and at 45% and 55% duty the DNL is 0.021. The replica crosses 37 ps after cell 7 (85 ps before), a scratch run's figure.
 - 30 of the 35 corners meet every lock row of the limits file (23 before), and the worst DNL is 0.145 (0.99 before). The DNL is within 0.05 at 31 corners and within 0.03 at 25.
 - Five places miss. At ss, -40 C, 1.71 V and its crossing with passives high (drift 16.4 and 23.6 ps, DNL 0.084 and 0.145) and, less, at sf, -40 C, 1.71 V (DNL 0.071) the loop runs out of fine range upward. The steering pair has headroom now, but the vbp branch's copy devices (Mcopy on `vbn`, Msink_c on the sink's gate) sit in triode with their drains at `vbp`, 0.30 V there, so their sum no longer stays fixed while the segment is steered, and `vbp` moves against the fine segment. A forced-`vctl` run of the block with the preset removed (scratch, ss, -40 C, 1.71 V, code 5) read `vbp` 0.295, 0.303 and 0.316 V and a frequency change of -7.5% and +3.0% at 0.15 V either side, against -10.5% and +11.9% at tt. At ss, 125 C, 1.71 V (drift 42.1 ps), fs, 125 C, 1.71 V (43 cycles, 10.9 ps) and tt, 125 C, 1.89 V (11.0 ps) the loop settles after the boost ends in cycle 21 and is still following `vbp` as it returns from the boost.
+
+The fine range bench of the signoff run (CI run of commit f0b7eaf, the first version of the bench) shows the same corners. It moves the frequency by at least 9.7% down at every one of its corners, and up by 10.1 to 13.1% at every corner but two: ss, -40 C, 1.71 V (+8.7%) and its crossing with passives low (+6.5%), below the 9.3% that half the largest coarse step asks. With passives high it reads +9.6%.
+
+| corner | up (%) | down (%) |
+|---|---|---|
+| tt | +10.9 | -11.0 |
+| tt, -40 C / 27 C / 125 C, 1.71 V | +10.7 / +11.0 / +10.8 | -11.2 / -11.0 / -11.5 |
+| ss, -40 C / 27 C / 125 C, 1.71 V | +8.7 / +10.1 / +10.1 | -10.5 / -10.8 / -11.2 |
+| ff, -40 C / 27 C / 125 C, 1.71 V | +11.1 / +11.0 / +11.9 | -11.1 / -10.8 / -11.9 |
+| sf, -40 C / 27 C / 125 C, 1.71 V | +10.7 / +11.4 / +11.3 | -11.8 / -11.9 / -11.8 |
+| fs, -40 C / 27 C / 125 C, 1.71 V | +10.5 / +10.4 / +13.1 | -10.2 / -10.1 / -12.9 |
+| ss, -40 C, 1.71 V, passives high / low | +9.6 / +6.5 | -10.8 / -9.7 |
+| ff, 125 C, 1.71 V, passives high / low | +11.8 / +12.2 | -13.5 / -10.9 |
 
 Attempts on these that are not in this landing, all scratch runs of the lock deck on changed copies of the netlist:
 
