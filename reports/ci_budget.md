@@ -14,7 +14,7 @@ This landing gives every link of the ring the injection crossbar's gates and reb
 
 So a lock run costs 13% more, as its device count does. Eight lock runs side by side cost more than one alone: in the CI run below each took about 2.5 minutes of wall time, eight at a time.
 
-The CI run of commit f0b7eaf on this machine (`git clone /work/main ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `334 passed, 0 failed` and `SIGNOFF OPEN` (drc, lvs, pex and faults pass; spec open only on pending rows) in 26 min 59 s of wall time and 168 min 28 s of user CPU, with 1334 s in the spec group and 110 s in the faults. Its fine range bench held each setting for 1.3 us (3.9 us a run, about 48 s of wall time eight at a time); the bench now holds the later two for 0.6 us. This machine is not the one of the landings before: the landing before's tt lock run took 113 s of CPU here against 244 s there (4 min 4 s alone). Scaled by that ratio, the CI run would take about 363 CPU minutes there, and at the landing before's 6.4 CPU minutes a minute of wall time, about 57 minutes on 8 cores, past the plan's 45-minute line and close to CI's 60, and about 3 hours on 2 cores, past the 120-minute stop. The restructuring that the plan asks for above 45 minutes (short runs from a charged loop capacitor for the rows that do not count lock from enable, the step each row needs, the core check in .ci/run) is the work of design review R14 and is not done here.
+The CI run of commit f0b7eaf on this machine (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `334 passed, 0 failed` and `SIGNOFF OPEN` (drc, lvs, pex and faults pass; spec open only on pending rows) in 26 min 59 s of wall time and 168 min 28 s of user CPU, with 1334 s in the spec group and 110 s in the faults. Its fine range bench held each setting for 1.3 us (3.9 us a run, about 48 s of wall time eight at a time); the bench now holds the later two for 0.6 us. This machine is not the one of the landings before: the landing before's tt lock run took 113 s of CPU here against 244 s there (4 min 4 s alone). Scaled by that ratio, the CI run would take about 363 CPU minutes there, and at the landing before's 6.4 CPU minutes a minute of wall time, about 57 minutes on 8 cores, past the plan's 45-minute line and close to CI's 60, and about 3 hours on 2 cores, past the 120-minute stop. The CI run of commit 2a7d7d7, with the shorter fine range bench (same command, all 8 cores, nothing else running), ended the same way, `334 passed, 0 failed` and `SIGNOFF OPEN`, in 28 min 12 s of wall time and 177 min 6 s of user CPU, with 1424 s in the spec group and 120 s in the faults. The restructuring that the plan asks for above 45 minutes (short runs from a charged loop capacitor for the rows that do not count lock from enable, the step each row needs, the core check in .ci/run) is the work of design review R14 and is not done here.
 
 ### The landing before: rebuilt tracking loop
 

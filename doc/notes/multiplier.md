@@ -130,17 +130,17 @@ so each pulse is the time error plus the delay from a loaded fast node to an unl
 
 The pump's sources run all the time and switches steer each one either to `vctl` or to a dump node, which a follower (a five-device amplifier with its tail on `vbn`) holds at `vctl`, so the sources' drains hardly move when a switch changes over. Three things of the landing before unbalanced it:
 
-- The down switches were NMOS between `vctl` and the sink. `vctl` sits near `vbn`, 1.0 to 1.15 V, so with its gate at the supply an NMOS switch had no overdrive left, and at sf, -40 C, 1.71 V the sink's drain sat at 0.07 V. All four switches are now lvt PMOS of 0.42/0.35, which conduct there (standard PMOS did not either).
+- The down switches were NMOS between `vctl` and the sink. `vctl` sits near `vbn`, 1.0 to 1.15 V, so with its gate at the supply an NMOS switch had little overdrive left. Standard PMOS switches in their place starved the sink at sf, -40 C and 1.8 V (its drain sat at 0.07 V), though not at 1.71 V, where `vctl` sat higher (1.26 V, the drain at 1.09 V). All four switches are now lvt PMOS of 0.42/0.35.
 - The up source was a PMOS on `vbp`, which sits in triode with its drain at `vctl`, while the down source, an NMOS on `vbn`, is saturated, so the two differed by corner. The up source is now a copy of the NMOS current: an NMOS of a third of the down source (0.42/18) on `vbn` feeds an lvt PMOS diode (1/4), copied three times into the up branch.
-- The follower's PMOS mirror and NMOS pair are now lvt, since at sf, -40 C, 1.71 V its standard devices ran out of headroom and the dump node sat 67 mV from `vctl`.
+- The follower's PMOS mirror and NMOS pair are now lvt, since at sf, -40 C, 1.8 V its standard devices ran out of headroom and the dump node sat 67 mV from `vctl` (16 to 18 mV at 1.71 V with either).
 
 The loop capacitor is a MIM capacitor of 8 by 8 um (0.128 pF) between `vctl` and `vbn`. The steering pair (below) sees the voltage across it, which the pump integrates, and a pump pulse moves `vbn` at once by its charge over the 0.65 pF or so of `vbn` instead of waiting for the vbn diode to follow `vctl`. That cancels most of the lag of `vbn`, about 1.5 reference cycles, which otherwise sets how high the loop gain can go.
 
 The loop moves the NMOS starving current only. A fine segment of 14 lvt units on `pg` (Mfine) feeds a PMOS pair: Msteer_b, whose gate is `vbn`, sends its share into the vbn diode, and Msteer_a, whose gate is `vctl`, sends the rest into a diode (Msink_d) whose copy (Msink_c) sinks it from the vbp branch. The vbp branch copies the vbn branch too (Mcopy), so it carries the output and the whole segment whatever `vctl` does, and `vbp` stays put. Both copies are 0.794 of the vbn diode (0.47/5.04 against 0.47/4), so that the vbp branch carries the vbn branch's middle current. The output keeps 20 units, so the middle of the fine range holds every code's current.
 
-The pair's common source `ftail` sits a VSG above `vbn`, and at ss, -40 C, 1.71 V the pair of the landing before (lvt, 2/1) put it at 1.70 V, leaving the segment no headroom. The pair is now lvt 16/0.35: short enough for the short-channel drop of its threshold and wide enough for weak inversion, it needs 0.43 V of VSG at 1 uA at ss, -40 C against 0.74 V (DC runs of the device alone). A pair of 40/0.35 (0.39 V) left more headroom but steered its whole current within about 0.1 V, and the loop then slowed wherever it needed much of its range (fs, -40 C, 1.71 V crept from -0.13 to -0.15 V of `vctl` over cycles 36 to 57); 4/0.35 (0.48 V) ran out of headroom at ss, -40 C, 1.71 V with passives high.
+The pair's common source `ftail` sits a VSG above `vbn`, and at ss, -40 C, 1.71 V the pair of the landing before (lvt, 2/1) put it at 1.70 V, leaving the segment no headroom. The pair is now lvt 16/0.35: short enough for the short-channel drop of its threshold and wide enough for weak inversion, it needs 0.43 V of VSG at 1 uA at ss, -40 C against 0.74 V (DC runs of the device alone). A pair of 40/0.35 (0.39 V) left more headroom but steered its whole current within about 0.1 V, and the loop then slowed wherever it needed much of its range (at fs, -40 C, 1.71 V `vctl` - `vbn` crept from -0.096 to -0.107 V over cycles 30 to 57, 5.6 ps of drift, where the pair of 16/0.35 settled at +0.016 V by cycle 30); 4/0.35 (0.48 V) ran out of headroom at ss, -40 C, 1.71 V with passives high.
 
-With `inject` low, or while the bias's `hold` is high, a switch ties `vctl` to `vbn`, so the capacitor holds no voltage and the loop sits at the middle of its fine range. The switch is now an lvt PMOS (0.84/0.35, on while `run` is low): the NMOS of the landing before had too little overdrive at the level of `vbn`, and its `vctl` wandered by up to 60 mV during the hold at fs, -40 C, 1.71 V, which also moved the free-running calibration. `hold` is the boost signal of the bias (an inverter, Mhold_p and Mhold_n, on the boost's complement), so the loop starts when the boost ends, about 0.54 us after `enable` at tt (in reference cycle 21), with `vctl` at `vbn`, where the boost's copies match the branch they boost.
+With `inject` low, or while the bias's `hold` is high, a switch ties `vctl` to `vbn`, so the capacitor holds no voltage and the loop sits at the middle of its fine range. The switch is now an lvt PMOS (0.84/0.35, on while `run` is low): the NMOS of the landing before had too little overdrive at the level of `vbn`, and its `vctl` wandered by up to 79 mV from `vbn` during the hold at fs, -40 C, 1.71 V, which also moved the free-running calibration. `hold` is the boost signal of the bias (an inverter, Mhold_p and Mhold_n, on the boost's complement), so the loop starts when the boost ends, about 0.54 us after `enable` at tt (in reference cycle 21), with `vctl` at `vbn`, where the boost's copies match the branch they boost.
 
 ### Runs behind the choices
 
@@ -155,7 +155,7 @@ The changes above were chosen on scratch copies of the lock deck (the calibratio
 | and the replica's true input one inverter later | 5 | 27 | 0.24 | 0.025 | 47 |
 | and the up source mirrored from the NMOS, lvt switches, lvt follower, lvt preset, lvt pair 16/0.35 (this landing) | 5 | 29 | 0.83 | 0.024 | 37 |
 
-Before the lvt switches and follower, sf, -40 C, 1.71 V read 528 ppm, 110 ps of drift and a DNL of 0.16 with the replica 175 ps late; with them 4 ppm, 0.6 ps, 0.018 and 14 ps.
+Before the lvt switches and follower, sf, -40 C at 1.8 V read 528 ppm, 110 ps of drift and a DNL of 0.16 with the replica 175 ps late; with them 4 ppm, 0.6 ps, 0.018 and 14 ps. At 1.71 V the same two netlists both locked (DNL 0.032 and 0.039).
 
 ### Hand calculation
 
@@ -167,9 +167,9 @@ Before the lvt switches and follower, sf, -40 C, 1.71 V read 528 ppm, 110 ps of 
 | loop capacitor | MIM, 64 um2 at 2 fF/um2, between `vctl` and `vbn` | 0.128 pF |
 | loop gain per cycle | 2 I_p x 25.4 ns x K / C, with K the fine range's slope below | 0.38 for K = 0.69 per volt (the landing before); the new pair steers more steeply near the middle |
 | fine range | NMOS current +/-7 units of 27: the pair in weak inversion sends all but 1.2% of the segment one way at 0.15 V (over four times n kT/q), so +/-25.3% of NMOS current, and about half of it in frequency | +/-12.7% at 0.15 V either side |
-| headroom of the fine segment at ss, -40 C, 1.71 V | `vbn` in lock 1.10 to 1.15 V at codes 4 and 5, plus the pair's VSG at 1 uA (0.43 V) | `ftail` about 1.57 V by hand, 1.63 to 1.64 V in the lock runs, so 70 to 80 mV for Mfine, which in weak inversion at -40 C needs about 4 kT/q = 80 mV |
+| headroom of the fine segment at ss, -40 C, 1.71 V | `vbn` in lock 1.10 to 1.15 V at codes 4 and 5 (scratch lock runs), plus the pair's VSG at 1 uA (0.43 V) | `ftail` 1.53 to 1.58 V by hand, 1.636 and 1.639 V in the scratch lock runs of that corner and of its crossing with passives high, so 70 to 75 mV for Mfine, just under the 4 kT/q = 80 mV that it needs in weak inversion at -40 C; the pair of the landing before left it 10 mV |
 
-The fine range bench (below) reads +10.9% and -11.0% at tt in the signoff run, on the extracted ring, against 12.7% by hand (tests/signoff_lock.test holds it within 35%); on the schematic ring, which carries no wiring and runs near 78 MHz, it reads +16.3% and -14.4%.
+The fine range bench (below) reads +10.9% and -11.0% at tt in the signoff run, on the extracted ring, against 12.7% by hand (tests/signoff_lock.test holds it within 35%); on the schematic ring, which carries no wiring and runs near 78 MHz, the first version of the bench (1.3 us a setting, `signoff sim ... --schematic`) read +16.3% and -14.4%.
 
 ## Lock bench
 
@@ -194,7 +194,7 @@ The lock study of this landing (`make lock-study`, the lock bench on the schemat
 
 - At tt the calibration picks code 5 (the links slow the ring, so it is one or two codes higher than before), and the block locks from enable in 28 or 29 cycles at each of the eight enable phases, with 0.3 to 0.7 ps of drift, 3 ppm and an edge DNL of 0.024 (0.100 before). Both ends of the lock range lock in 28 and 30 cycles with under 1 ps of drift and a DNL of 0.024, and at 45% and 55% duty the DNL is 0.021. The replica crosses 37 ps after cell 7 (85 ps before), a scratch run's figure.
 - 30 of the 35 corners meet every lock row of the limits file (23 before), and the worst DNL is 0.145 (0.99 before). The DNL is within 0.05 at 31 corners and within 0.03 at 25.
-- Five places miss. At ss, -40 C, 1.71 V and its crossing with passives high (drift 16.4 and 23.6 ps, DNL 0.084 and 0.145) and, less, at sf, -40 C, 1.71 V (DNL 0.071) the loop runs out of fine range upward. The steering pair has headroom now, but the vbp branch's copy devices (Mcopy on `vbn`, Msink_c on the sink's gate) sit in triode with their drains at `vbp`, 0.30 V there, so their sum no longer stays fixed while the segment is steered, and `vbp` moves against the fine segment. A forced-`vctl` run of the block with the preset removed (scratch, ss, -40 C, 1.71 V, code 5) read `vbp` 0.295, 0.303 and 0.316 V and a frequency change of -7.5% and +3.0% at 0.15 V either side, against -10.5% and +11.9% at tt. At ss, 125 C, 1.71 V (drift 42.1 ps), fs, 125 C, 1.71 V (43 cycles, 10.9 ps) and tt, 125 C, 1.89 V (11.0 ps) the loop settles after the boost ends in cycle 21 and is still following `vbp` as it returns from the boost.
+- Five places miss. At ss, -40 C, 1.71 V and its crossing with passives high (drift 16.4 and 23.6 ps, DNL 0.084 and 0.145) and, less, at sf, -40 C, 1.71 V (DNL 0.071) the loop runs out of fine range upward. The steering pair has headroom now, but the vbp branch's copy devices (Mcopy on `vbn`, Msink_c on the sink's gate) sit in triode with their drains at `vbp`, 0.30 V there, so their sum no longer stays fixed while the segment is steered, and `vbp` moves against the fine segment. A forced-`vctl` run of the block with the preset removed (scratch, ss, -40 C, 1.71 V, code 5) read `vbp` 0.295, 0.303 and 0.316 V and a frequency change of -7.5% and +3.0% at 0.15 V either side, against -10.5% and +11.9% at tt. At ss, 125 C, 1.71 V (drift 42.1 ps), fs, 125 C, 1.71 V (43 cycles, 10.9 ps) and tt, 125 C, 1.89 V (11.0 ps) the loop starts when the boost ends in cycle 21, overshoots and settles slowly. In scratch lock runs of the first two, `vctl` - `vbn` reached 0.19 and 0.11 V in cycle 30 to 33 and was still moving in cycle 57, while `vbp` drifted by 5 and 22 mV over cycles 21 to 57: there too the copy devices sit near triode (`vbp` 0.51 to 0.57 V against `vbn` 1.09 to 1.17 V), so the steering reaches `vbp`, which follows with its own 0.19 us.
 
 The fine range bench of the signoff run (CI run of commit f0b7eaf, the first version of the bench) shows the same corners. It moves the frequency by at least 9.7% down at every one of its corners, and up by 10.1 to 13.1% at every corner but two: ss, -40 C, 1.71 V (+8.7%) and its crossing with passives low (+6.5%), below the 9.3% that half the largest coarse step asks. With passives high it reads +9.6%.
 
@@ -212,8 +212,8 @@ The fine range bench of the signoff run (CI run of commit f0b7eaf, the first ver
 Attempts on these that are not in this landing, all scratch runs of the lock deck on changed copies of the netlist:
 
 - The vbp branch sinking a copy of a diode of its own, fed by 7 + 1 lvt units from `pg` at low density, so that it stays saturated and the steering no longer reaches `vbp` (4 devices, about 0.5 uA): `vbp` then held within 1 mV over the forced range, and ss, -40 C, 1.71 V read -7.3% and +11.7%. But `vbp` fell (0.22 V there, 0.42 V at tt), the PMOS starving current rose to what the branch ratio asks, and the replica's waveform no longer matched cell 7's: at tt the replica crossed 69 ps after cell 7 and the DNL was 0.045. A pre-replica delay cell with a link in front of the replica (36 devices) made the replica's input ring-like again (7 ps), but its own switching took 0.018 off cell 7's interval, and the DNL at tt was 0.035 to 0.039.
-- The loop started in cycle 12 instead of 21 (its hold driven by a bench source): ss, 125 C, 1.71 V went from 37 cycles and 41 ps to 28 cycles and 15 ps, and fs, 125 C, 1.71 V kept 38 cycles but its drift fell to 3.8 ps. This needs a hold that ends before the boost, and the boost's copies then no longer match the branch while the loop moves `vctl`.
-- A larger (0.256 pF) or smaller (0.064 pF) loop capacitor did not help at 125 C: the smaller one rang at fs, 125 C, 1.71 V (469 ppm).
+- The loop started in cycle 12 instead of 21 (its hold driven by a bench source): ss, 125 C, 1.71 V went from 37 cycles and 42 ps to 26 cycles and 10.1 ps, and fs, 125 C, 1.71 V from 43 cycles and 10.9 ps to 37 cycles and 6.5 ps. This needs a hold that ends before the boost, and the boost's copies then no longer match the branch while the loop moves `vctl`.
+- A larger (0.288 pF) or smaller (0.064 pF) loop capacitor did not help at fs, 125 C, 1.71 V: 43 cycles, 370 ppm and 65 ps, and 46 cycles, 538 ppm and 100 ps, against 43 cycles, 64 ppm and 10.9 ps with 0.128 pF.
 
 So the next step on the bias is a vbp branch whose sink stays saturated without strengthening the PMOS side, for example a copy at the vbn branch's own density with a cascode, and on the loop a hold that ends earlier than the boost.
 
@@ -231,7 +231,9 @@ Measured on the schematic. The bias figures of the first table are from a DC ope
 | ring at code 2 (37.1 MHz) | 28.0 uA | 34 uA |
 | ring scaled to 39.375 MHz | 29.7 uA | |
 
-With the fine segment, a DC operating point of the bias at code 3 with `vctl` at `vbn` draws 7.22 uA (Mfine 0.98 uA, of which 0.50 uA reaches the sink, vbn diode 2.30 uA, vbp diode 2.19 uA), inside the 8 uA line; the wider steering pair of this landing does not change it. The lock bench's `supply_current_ua` is the whole block locked, over cycles 41 to 56: 70.1 uA at tt, 5.6 uA more than the landing before, because the links slow the ring and the calibration picks code 5 instead of 3, and because the up source's mirror adds a third of the pump current. The parts of the block share one supply in the schematic, so the split of that current between the replica and mirror dummy (9 uA line with the detector's squaring stage), the reference stage, detector and pump (6 uA line) and the squaring stages (12 uA line) is not measured at this step; by hand the pump's two sources, its mirror and the follower draw about 4 uA all the time.
+With the fine segment, a DC operating point of the bias at code 3 with `vctl` at `vbn` draws 7.22 uA (Mfine 0.98 uA, of which 0.50 uA reaches the sink, vbn diode 2.30 uA, vbp diode 2.19 uA), inside the 8 uA line. With this landing's bias (the same DC operating point, run beside the old bias at tt) it draws 7.30 uA at code 3, but 9.60 uA at code 5, which the calibration now picks at tt, past the 8 uA line by 1.6 uA, because the links slow the ring. The lock bench's `supply_current_ua` is the whole block locked, over cycles 41 to 56: 70.1 uA at tt, 5.6 uA more than the landing before, because the links slow the ring and the calibration picks code 5 instead of 3, and because the up source's mirror adds a third of the pump current. The parts of the block share one supply in the schematic, so the split of that current between the replica and mirror dummy (9 uA line with the detector's squaring stage), the reference stage, detector and pump (6 uA line) and the squaring stages (12 uA line) is not measured at this step; by hand the pump's two sources, its mirror and the follower draw about 4 to 5 uA all the time.
+
+The trim sweep bench at tt, code 5, run on a copy of the netlist whose squaring stages, loop, bias, and replica and dummy each have their own zero-volt supply source (inject low, free-running at 39.60 MHz), splits the block's 57.76 uA into: squaring stages 9.53 uA (line 12 uA), loop 4.05 uA, all of it static with the replica stopped (line 6 uA with the reference stage and detector), bias 9.59 uA (line 8 uA), replica and dummy 0.003 uA (stopped), and the rest, the ring with its links and the enable inverter, 34.6 uA, 34.4 uA scaled to 39.375 MHz (line 34 uA). So the links push the ring just past its line on the schematic, before any wiring.
 
 ## Devices and area
 
@@ -250,5 +252,15 @@ With the fine segment, a DC operating point of the bias at code 3 with `vctl` at
 | loop capacitor and preset | 1 and a MIM capacitor | |
 | bias, trim, fine segment and hold | 48 and 2 resistors | |
 | multiplier | 514, 2 resistors and a MIM capacitor | |
+
+Budget lines of the parts this landing touches, by hand where nothing is drawn:
+
+| part | line | figure |
+|---|---|---|
+| links, devices | none of their own; the block's device count is its CPU budget | 56 (reports/ci_budget.md: a lock run costs 13% more) |
+| links, area | inside the ring's 5000 um2 (the laid-out ring is 1866 um2) | eight minimum devices a link, about 3 um2 each with their contacts and shared diffusion, and a row's guard ring: about 40 um2 a link, 280 um2 for seven, not drawn |
+| links, wiring | 8 fF a phase node (the ring's row) | the link splits each phase net in two; with the gates placed at the receiving cell's inputs, the net keeps its wire on the driving side and the new node gets about 2 fF, so 14 nodes switching at f_ref add about 14 x 2 fF x 1.8 V x 39.375 MHz = 2 uA to the ring's share |
+| steering pair, area | 2500 um2 for bias and trim | two lvt devices of 16/0.35, 11 um2 of gate together |
+| pump and follower, devices and current | 6 uA for reference stage, detector and pump | 22 devices; 4.05 uA measured for the whole loop with the replica stopped (above) |
 
 The bias has 172 um2 of gate area counting every unit before the fine segment and its sink (about 30 um2 more). Nothing of this step is laid out, so the area is not measured. The resistor alone takes 630 um by 0.35 um of poly, about 700 um2 as a folded strip, and the bias devices perhaps as much again, against the line of 2500 um2 for the bias and trim mirror. The loop capacitor is a MIM capacitor of 64 um2 (8 by 8 um), well inside the plan's 1000 um2 for a 1 pF capacitor, because the loop needs only 0.128 pF; on metal 3 and 4 it can sit over the loop's devices. The landing before used a 5/5 um NMOS gate to ground, which cannot sit between `vctl` and `vbn`: with 0.1 V or so across it, it would be below threshold.
