@@ -89,7 +89,7 @@ signoff: all
 
 unit:
 	tclsh tests/all.tcl ring_start.test phase_wiring.test interval_study.test bench_bias.test sendel.test sendel_size.test sendel_apply.test \
-		sendel_trim.test trim_study.test lock_measure.test lock_study.test
+		sendel_trim.test trim_study.test lock_measure.test lock_study.test ci_cores.test
 
 # every test file, the whole signoff run among them; the last line counts them
 test: all

@@ -73,8 +73,9 @@ set num_threads=1
 * CALIBRATION
 * inject low and the middle code; three periods from 0.8 us, after the
 * bias has settled, give the free-running frequency, and the code ratios
-* give the code nearest the reference
-tran 200p 0.95u
+* give the code nearest the reference. The run ends at 1.05 us so that
+* three periods fit down to about 13 MHz, below the slowest middle code
+tran 200p 1.05u
 meas tran t_first when v(xdut.p0)=v(xdut.n0) rise=1 from=0.8u
 meas tran t_last when v(xdut.p0)=v(xdut.n0) rise=4 from=0.8u
 let f_middle = 3 / (t_last - t_first)
@@ -118,7 +119,7 @@ let open = v(open_value)[0]
 if open > 0.5
   alterparam lock = 0
   reset
-  tran 200p 0.95u
+  tran 200p 1.05u
   meas tran t_first when v(xdut.p0)=v(xdut.n0) rise=1 from=0.8u
   meas tran t_last when v(xdut.p0)=v(xdut.n0) rise=4 from=0.8u
   let code_error_pct = 100 * (3 / (t_last - t_first) / v(fref_value)[0] - 1)

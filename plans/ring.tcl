@@ -9,5 +9,5 @@ bias_spread 1.35
 reference_ua 1.0
 resistor_um 630
 branch_ratio 4
-fine_pct 10
+fine_pct 12
 corners {tt ss ff}

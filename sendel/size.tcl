@@ -739,13 +739,18 @@ proc sendel::size::write_report {path result {stretch {}}} {
             [dict get $mirror diode_segment] [dict get $mirror load] $bit1 [expr {$step * $step}]] \
         [format "| 2 | shorts the bottom of the core's resistor | %g um over %g um | %.4f, %.4f |" [dict get $mirror bottom] \
             [dict get $mirror top] $bit2 [expr {pow($step, 4)}]] "" \
-        [format "The fine segment of %d units is steered by the tracking loop between the vbn branch and a sink on the vbp branch, so only\
-            the NMOS starving current moves; the output keeps %d units, so the middle of the fine range holds each code's current, and the\
-            vbp branch's copy devices are %.3f times the vbn diode. The NMOS current range is +/-%.1f%% with bit 0 set and +/-%.1f%% without." \
-            [dict get $mirror fine] [expr {[dict get $mirror output] - [dict get $mirror fine] / 2}] \
-            [dict get $mirror branches copy share] \
+        [format "The fine segment of %g units (%d NMOS units on its tail, copying a diode fed like the vbp branch's) is subtracted from the vbn node by a pair\
+            that the tracking loop steers, so only the NMOS starving current moves; the output carries %d units, so the middle of the\
+            fine range holds each code's current. The NMOS current range is +/-%.1f%% with bit 0 set and +/-%.1f%% without." \
+            [dict get $mirror fine] [dict get $mirror tail] [dict get $mirror output_mult] \
             [expr {50.0 * [dict get $mirror fine] / ([dict get $mirror output] + [dict get $mirror output_segment])}] \
             [expr {50.0 * [dict get $mirror fine] / [dict get $mirror output]}]] "" \
+        [format "The vbp branch sinks a copy of an NMOS diode of its own, fed by %d + 1 units (bit 0) from pg: the diode is %d and\
+            the copy %d NMOS units of %g/%g um, so the branch carries %.3f times the vbn branch's middle current, and bit 0\
+            multiplies it by %.4f." \
+            [dict get $mirror branches vbp units] [dict get $mirror branches vbp diode] [dict get $mirror branches vbp copy] \
+            {*}[dict get $mirror branches vbp size] [dict get $mirror branches vbp share] \
+            [dict get $mirror branches vbp factor]] "" \
         "| code | main starving current at tt (uA) | predicted frequency at tt (MHz) |" "|---|---|---|"
     set code 0
     foreach current [dict get $mirror currents] frequency [dict get $result predicted mhz] {

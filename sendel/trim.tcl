@@ -8,6 +8,11 @@ namespace eval sendel::trim {
     variable units_most 60
     variable ratio_tolerance 0.005            ;# of a bit's factor against its ideal
     variable codes 8
+    # vbp branch: its sink copies an NMOS diode of its own, fed from pg
+    variable vbp_unit {1 1}                   ;# NMOS unit of that diode, its copy and the boost's copies, W and L
+    variable vbp_diode 2                      ;# units of the diode
+    variable vbp_tolerance 0.04               ;# of the copy's current against the vbn branch's middle current
+    variable boost 7                          ;# the boost's copies of each half of the vbp branch (Mboost_diode)
 }
 
 # RING AT A FIXED CURRENT
@@ -90,6 +95,7 @@ proc sendel::trim::branches {design ratio} {
 # Mref moves with its current, which the resistor split and the diode
 # segment take into account.
 proc sendel::trim::size {plan folder design nominal step} {
+    variable vbp_diode
     variable load_share
     variable units_least
     variable units_most
@@ -174,34 +180,9 @@ proc sendel::trim::size {plan folder design nominal step} {
     set output_segment [dict get $best segment]
     set bit0 [dict get $best bit0]
 
-    # fine segment, which the tracking loop steers between the vbn branch
-    # and a sink on the vbp branch, so that only the NMOS starving current
-    # moves; the output gives up half of it, so the middle of the fine
-    # range keeps every code's current. A stage's delay is the mean of its
-    # rising and falling ramps, so the NMOS current alone moves the
-    # frequency by about half its own change, and the segment gives at
-    # least twice fine_pct of NMOS current either way with bit 0 set,
-    # where its share is smallest.
-    set target [expr {2 * [dict get $plan fine_pct] / 100.0}]
-    set fine {}
-    for {set units 2} {$units < 2 * $output_units} {incr units 2} {
-        if {$units / 2.0 / ($output_units + $output_segment) >= $target} {
-            set fine $units
-            break
-        }
-    }
-    if {$fine eq {}} {
-        error "sendel: no fine segment below [expr {2 * $output_units}] units reaches a fine range of [dict get $plan fine_pct]%"
-    }
-
-    # The vbp branch copies the vbn branch and also sinks the steered-off
-    # part of the fine segment, so it carries the output and the whole
-    # segment; its copy devices are weaker by output / (output + fine / 2)
-    # to give it the vbn branch's middle current.
-    set copy_share [expr {double($output_units) / ($output_units + $fine / 2.0)}]
-    lassign [dict get $branches n size] branch_width branch_length
-    dict set branches copy size [list $branch_width [sendel::size::snap [expr {$branch_length / $copy_share}]]]
-    dict set branches copy share $copy_share
+    dict set branches vbp [vbp_branch $output_units $output_segment]
+    set vbp_units [dict get $branches vbp units]
+    lassign [fine_tail [dict get $plan fine_pct] $output_units $output_segment $vbp_units $vbp_diode] tail fine output_mult
 
     # main starving current at tt of every code
     set currents {}
@@ -214,8 +195,69 @@ proc sendel::trim::size {plan folder design nominal step} {
         lappend currents [expr {$gain * $core * ($output_units + $b0 * $output_segment) / $diode}]
     }
     dict create diode $diode_units diode_segment $diode_segment load [expr {int($diode_units * $load_share)}] \
-        output $output_units output_segment $output_segment fine $fine top $top bottom $bottom \
+        output $output_units output_segment $output_segment fine $fine tail $tail output_mult $output_mult top $top bottom $bottom \
         factors [list $bit0 $bit1 $bit2] branches $branches currents $currents
+}
+
+# The vbp branch sinks a copy of an NMOS diode of its own (Mvr_d), fed from
+# pg by a number of lvt units and a bit-0 segment of one unit, so the
+# steering of the fine segment does not reach vbp, and the sink, with its
+# gate at a low-density diode, stays saturated with its drain at vbp (0.25
+# to 0.8 V over the corners). With bit 0 clear the branch carries the vbn
+# branch's middle current, the output's units: the units nearest output /
+# segment keep bit 0's factor, and the copy takes the whole number of the
+# diode's NMOS units nearest to the ratio left over. Diode, copy and the
+# boost's copies are one NMOS unit, so their ratios hold where the model's
+# bins change with width. Returns the branch's dict, or an error where the
+# copy misses the vbn branch's current by more than vbp_tolerance.
+proc sendel::trim::vbp_branch {output segment} {
+    variable vbp_unit
+    variable vbp_diode
+    variable vbp_tolerance
+    variable boost
+    if {![string is integer -strict $output] || ![string is integer -strict $segment] || $output < 1 || $segment < 1} {
+        error "sendel: the vbp branch needs whole output and segment units, not \"$output\" and \"$segment\""
+    }
+    set units [expr {max(1, int(round(double($output) / $segment)))}]
+    set copy [expr {max(1, int(round(double($vbp_diode) * $output / $units)))}]
+    set share [expr {double($units) * $copy / $vbp_diode / $output}]
+    if {abs($share - 1) > $vbp_tolerance} {
+        error "sendel: the vbp branch's copy of $units x $copy / $vbp_diode units carries\
+            [format %+.1f [expr {100 * ($share - 1)}]]% against the vbn branch's middle current, more than\
+            [expr {$vbp_tolerance * 100}]%"
+    }
+    dict create size $vbp_unit units $units diode $vbp_diode copy $copy boost [expr {$boost * $copy}] \
+        share $share factor [expr {($units + 1.0) / $units}]
+}
+
+# The fine segment: an NMOS pair on a tail of NMOS units (Mftail), which
+# copies a diode fed like the vbp branch's (Mtr_p, Mtr_seg, Mtr_d) so that
+# the boost's switches on vrd do not reach it, subtracts part of it from
+# the vbn node, steered by vctl against vbn (Msteer_a to the supply,
+# Msteer_b from vbn), and the output carries half of it on top of its own
+# units, so the middle of the fine range keeps every code's current and
+# only the NMOS starving current moves. The pair's common source sits a
+# VGS below vbn, so the segment needs no headroom above vbn. A stage's
+# delay is the mean of its rising and falling ramps, so a share x of NMOS
+# current more raises the frequency by 2 / (1 + 1 / (1 + x)) - 1, less
+# than the same share less lowers it: the tail is the fewest units whose
+# share raises the frequency by fine_pct with bit 0 set, where its share is
+# least. Returns the tail's units, the segment in pg units and the
+# output's units.
+proc sendel::trim::fine_tail {fine_pct output segment vbp_units vbp_diode} {
+    if {![string is double -strict $fine_pct] || $fine_pct <= 0 || $fine_pct >= 100} {
+        error "sendel: a fine range of \"$fine_pct\"% has no tail"
+    }
+    set raise [expr {$fine_pct / 100.0}]
+    set target [expr {2 * $raise / (1 - $raise)}]
+    set per_unit [expr {double($vbp_units) / $vbp_diode}]
+    for {set units 1} {$units * $per_unit < 2 * $output} {incr units} {
+        if {$units * $per_unit / 2.0 / ($output + $segment) >= $target} {
+            set fine [expr {$units * $per_unit}]
+            return [list $units $fine [expr {int(round($output + $fine / 2.0))}]]
+        }
+    }
+    error "sendel: no fine segment below [expr {2 * $output}] units reaches a fine range of $fine_pct%"
 }
 
 # The trim's predicted free-running frequency (Hz) of every code at tt,
@@ -252,14 +294,22 @@ proc sendel::trim::largest_step {values} {
 # property records of the bias schematic, as {instance property value}
 proc sendel::trim::properties {trim} {
     set records {}
-    foreach {instance key} {Mdiode diode Mdiode_seg diode_segment Mload load Mout_seg output_segment Mfine fine} {
+    foreach {instance key} {Mdiode diode Mdiode_seg diode_segment Mload load Mout_seg output_segment Mout output_mult} {
         lappend records [list $instance mult [dict get $trim $key]]
     }
-    lappend records [list Mout mult [expr {[dict get $trim output] - [dict get $trim fine] / 2}]]
     lappend records [list Rtop L [format %g [dict get $trim top]]] [list Rbottom L [format %g [dict get $trim bottom]]]
-    foreach {instance type} {Mvbn n Mcopy copy Mboost_copy n Msink_d n Msink_c copy Mvbp p Mboost_diode p} {
+    foreach {instance type} {Mvbn n Mvbp p Mboost_diode p} {
         lassign [dict get $trim branches $type size] width length
         lappend records [list $instance W [format %g $width]] [list $instance L [format %g $length]]
+    }
+    set vbp [dict get $trim branches vbp]
+    lassign [dict get $vbp size] width length
+    lappend records [list Mvr_p mult [dict get $vbp units]]
+    dict set vbp tail [dict get $trim tail]
+    lappend records [list Mtr_p mult [dict get $vbp units]]
+    foreach {instance key} {Mvr_d diode Mtr_d diode Mcopy copy Mboost_copy boost Mftail tail} {
+        lappend records [list $instance W [format %g $width]] [list $instance L [format %g $length]] \
+            [list $instance mult [dict get $vbp $key]]
     }
     return $records
 }

@@ -254,7 +254,7 @@ test sendel_size-3.1 {the committed schematics hold the sizes that sendel size g
         lappend result $schematic $count $differences
     }
     return $result
-} -result {xschem/delay_cell.sch 48 {} xschem/bias.sch 22 {}}
+} -result {xschem/delay_cell.sch 48 {} xschem/bias.sch 30 {}}
 
 # COMMAND LINE
 

@@ -69,22 +69,23 @@ test signoff_lock-1.2 {the closed loop at tt leaves less DNL than the open loop}
 
 # FINE RANGE
 
-# At tt the steering pair is in weak inversion, and 0.15 V is over four
-# times n kT/q, so it sends all but 1.2% of the fine segment one way: the
-# NMOS starving current moves by 7 x 0.977 of its 27 units, 25.3%, and the
-# frequency by about half of that, since a stage's delay is the mean of its
-# rising and falling ramps.
-test signoff_lock-2.1 {the fine range at tt is 12.7% either way by hand, within 35%} -body {
+# At the middle code (bit 0 set) the output carries 31 units and the fine
+# tail 5 NMOS units of a diode fed by 7 + 1, so 20 units; its NMOS pair is
+# in weak inversion, and 0.15 V is about four times n kT/q, so it steers
+# all but 1.5% of the tail one way: the NMOS starving current moves by
+# 10 x 0.97 of its 31 units, x = 0.313 either way. A stage's delay is the
+# mean of its rising and falling ramps, so the frequency moves by
+# 2 / (1 + 1 / (1 + x)) - 1: +13.5% above vbn and -18.6% below it.
+test signoff_lock-2.1 {the fine range at tt is +13.5% and -18.6% by hand, within 35%} -body {
     set values [run_values]
     set up [value_of $values fine_range_up tt]
     set down [value_of $values fine_range_down tt]
-    set expected 12.7
     if {$up <= 0 || $down >= 0} {
         error [format "fine range %+.2f%% above and %+.2f%% below, expected faster above and slower below" $up $down]
     }
-    foreach {side value} [list above $up below $down] {
-        if {abs(abs($value) / $expected - 1) > 0.35} {
-            error [format "fine range %+.2f%% %s vbn against %.1f%% by hand" $value $side $expected]
+    foreach {side value expected} [list above $up 13.5 below $down -18.6] {
+        if {abs($value / $expected - 1) > 0.35} {
+            error [format "fine range %+.2f%% %s vbn against %+.1f%% by hand" $value $side $expected]
         }
     }
     return ok

@@ -14,6 +14,9 @@ T {BOOST WINDOW} 1530 -430 0 0 0.3 0.3 {}
 T {BOOST} 1790 -430 0 0 0.3 0.3 {}
 T {FINE SEGMENT AND STEERING} 2020 -430 0 0 0.3 0.3 {}
 T {LOOP HOLD} 2280 -430 0 0 0.3 0.3 {}
+T {VBP REFERENCE} 2540 -430 0 0 0.3 0.3 {}
+T {FINE TAIL REFERENCE} 2800 -430 0 0 0.3 0.3 {}
+T {BOOST END} 3040 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=Menb_p
 W=0.42
 L=0.15
@@ -416,7 +419,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -360 0 0 {name=Mout
 W=0.84
 L=2
 nf=1
-mult=20
+mult=36
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -485,10 +488,10 @@ C {lab_pin.sym} 1320 -330 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 -360 0 0 {name=l105 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1320 -360 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -240 0 0 {name=Mcopy
-W=0.47
-L=5.04
+W=1
+L=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -500,7 +503,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1320 -270 0 1 {name=l107 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 -210 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 -240 0 0 {name=l109 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1280 -240 0 0 {name=l109 sig_type=std_logic lab=vrd}
 C {lab_pin.sym} 1320 -240 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -120 0 0 {name=Mvbp
 W=1.41
@@ -701,28 +704,10 @@ C {lab_pin.sym} 1580 750 0 1 {name=l168 sig_type=std_logic lab=w}
 C {lab_pin.sym} 1540 720 0 0 {name=l169 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 1580 720 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 -360 0 0 {name=Mboost_copy
-W=0.47
-L=4
-nf=1
-mult=7
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1840 -390 0 1 {name=l151 sig_type=std_logic lab=bcopy}
-C {lab_pin.sym} 1840 -330 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1800 -360 0 0 {name=l153 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1840 -360 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 -240 0 0 {name=Mboost_csw
 W=1
-L=0.15
+L=1
 nf=1
-mult=1
+mult=56
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -732,10 +717,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -270 0 1 {name=l155 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1840 -210 0 1 {name=l156 sig_type=std_logic lab=bcopy}
-C {lab_pin.sym} 1800 -240 0 0 {name=l157 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 1840 -240 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 -390 0 1 {name=l151 sig_type=std_logic lab=bb}
+C {lab_pin.sym} 1840 -330 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 -360 0 0 {name=l153 sig_type=std_logic lab=bg}
+C {lab_pin.sym} 1840 -360 0 1 {name=l154 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -120 0 0 {name=Mboost_diode
 W=1.41
 L=2
@@ -751,120 +736,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1840 -150 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1840 -90 0 1 {name=l160 sig_type=std_logic lab=bdiode}
-C {lab_pin.sym} 1800 -120 0 0 {name=l161 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1840 -90 0 1 {name=l160 sig_type=std_logic lab=bb}
+C {lab_pin.sym} 1800 -120 0 0 {name=l161 sig_type=std_logic lab=bb}
 C {lab_pin.sym} 1840 -120 0 1 {name=l162 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=Mboost_dsw
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1840 -30 0 1 {name=l163 sig_type=std_logic lab=bdiode}
-C {lab_pin.sym} 1840 30 0 1 {name=l164 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1800 0 0 0 {name=l165 sig_type=std_logic lab=boost_b}
-C {lab_pin.sym} 1840 0 0 1 {name=l166 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -360 0 0 {name=Mfine
-W=0.84
-L=2
-nf=1
-mult=14
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2070 -390 0 1 {name=l501 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2070 -330 0 1 {name=l502 sig_type=std_logic lab=ftail}
-C {lab_pin.sym} 2030 -360 0 0 {name=l503 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 2070 -360 0 1 {name=l504 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -240 0 0 {name=Msteer_a
-W=16
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2070 -270 0 1 {name=l505 sig_type=std_logic lab=ftail}
-C {lab_pin.sym} 2070 -210 0 1 {name=l506 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 2030 -240 0 0 {name=l507 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 2070 -240 0 1 {name=l508 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -120 0 0 {name=Msteer_b
-W=16
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2070 -150 0 1 {name=l509 sig_type=std_logic lab=ftail}
-C {lab_pin.sym} 2070 -90 0 1 {name=l510 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2030 -120 0 0 {name=l511 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2070 -120 0 1 {name=l512 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 0 0 0 {name=Msink_d
-W=0.47
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2070 -30 0 1 {name=l513 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 2070 30 0 1 {name=l514 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2030 0 0 0 {name=l515 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 2070 0 0 1 {name=l516 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 120 0 0 {name=Msink_c
-W=0.47
-L=5.04
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2070 90 0 1 {name=l517 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2070 150 0 1 {name=l518 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2030 120 0 0 {name=l519 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 2070 120 0 1 {name=l520 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2310 -360 0 0 {name=Mhold_p
 W=0.42
-L=0.15
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -878,7 +755,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2330 -390 0 1 {name=l521 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2330 -330 0 1 {name=l522 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2290 -360 0 0 {name=l523 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 2290 -360 0 0 {name=l523 sig_type=std_logic lab=w}
 C {lab_pin.sym} 2330 -360 0 1 {name=l524 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2310 -240 0 0 {name=Mhold_n
 W=1.68
@@ -896,8 +773,278 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2330 -270 0 1 {name=l525 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2330 -210 0 1 {name=l526 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2290 -240 0 0 {name=l527 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 2290 -240 0 0 {name=l527 sig_type=std_logic lab=w}
 C {lab_pin.sym} 2330 -240 0 1 {name=l528 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2570 -360 0 0 {name=Mvr_p
+W=0.84
+L=2
+nf=1
+mult=7
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2590 -390 0 1 {name=l600 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2590 -330 0 1 {name=l601 sig_type=std_logic lab=vrd}
+C {lab_pin.sym} 2550 -360 0 0 {name=l602 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2590 -360 0 1 {name=l603 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2570 -240 0 0 {name=Mvr_seg
+W=0.84
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2590 -270 0 1 {name=l604 sig_type=std_logic lab=vrs}
+C {lab_pin.sym} 2590 -210 0 1 {name=l605 sig_type=std_logic lab=vrd}
+C {lab_pin.sym} 2550 -240 0 0 {name=l606 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2590 -240 0 1 {name=l607 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2570 -120 0 0 {name=Mvr_sw
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2590 -150 0 1 {name=l608 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2590 -90 0 1 {name=l609 sig_type=std_logic lab=vrs}
+C {lab_pin.sym} 2550 -120 0 0 {name=l610 sig_type=std_logic lab=trim0_b}
+C {lab_pin.sym} 2590 -120 0 1 {name=l611 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2570 0 0 0 {name=Mvr_d
+W=1
+L=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2590 -30 0 1 {name=l612 sig_type=std_logic lab=vrd}
+C {lab_pin.sym} 2590 30 0 1 {name=l613 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2550 0 0 0 {name=l614 sig_type=std_logic lab=vrd}
+C {lab_pin.sym} 2590 0 0 1 {name=l615 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2570 120 0 0 {name=Mboost_gs
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2590 90 0 1 {name=l616 sig_type=std_logic lab=bg}
+C {lab_pin.sym} 2590 150 0 1 {name=l617 sig_type=std_logic lab=vrd}
+C {lab_pin.sym} 2550 120 0 0 {name=l618 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 2590 120 0 1 {name=l619 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2570 240 0 0 {name=Mboost_gr
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2590 210 0 1 {name=l620 sig_type=std_logic lab=bg}
+C {lab_pin.sym} 2590 270 0 1 {name=l621 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2550 240 0 0 {name=l622 sig_type=std_logic lab=bz}
+C {lab_pin.sym} 2590 240 0 1 {name=l623 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 -240 0 0 {name=Msteer_a
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2070 -270 0 1 {name=l700 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2070 -210 0 1 {name=l701 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 2030 -240 0 0 {name=l702 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 2070 -240 0 1 {name=l703 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 -120 0 0 {name=Msteer_b
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2070 -150 0 1 {name=l704 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2070 -90 0 1 {name=l705 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 2030 -120 0 0 {name=l706 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2070 -120 0 1 {name=l707 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2570 360 0 0 {name=Mftail
+W=1
+L=1
+nf=1
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2590 330 0 1 {name=l708 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 2590 390 0 1 {name=l709 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2550 360 0 0 {name=l710 sig_type=std_logic lab=vtd}
+C {lab_pin.sym} 2590 360 0 1 {name=l711 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2830 -360 0 0 {name=Mtr_p
+W=0.84
+L=2
+nf=1
+mult=7
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2850 -390 0 1 {name=l804 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2850 -330 0 1 {name=l805 sig_type=std_logic lab=vtd}
+C {lab_pin.sym} 2810 -360 0 0 {name=l806 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2850 -360 0 1 {name=l807 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2830 -240 0 0 {name=Mtr_seg
+W=0.84
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2850 -270 0 1 {name=l808 sig_type=std_logic lab=vrs}
+C {lab_pin.sym} 2850 -210 0 1 {name=l809 sig_type=std_logic lab=vtd}
+C {lab_pin.sym} 2810 -240 0 0 {name=l810 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2850 -240 0 1 {name=l811 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2830 -120 0 0 {name=Mtr_d
+W=1
+L=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2850 -150 0 1 {name=l812 sig_type=std_logic lab=vtd}
+C {lab_pin.sym} 2850 -90 0 1 {name=l813 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2810 -120 0 0 {name=l814 sig_type=std_logic lab=vtd}
+C {lab_pin.sym} 2850 -120 0 1 {name=l815 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 0 0 0 {name=Mboost_sw
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1840 -30 0 1 {name=l900 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1840 30 0 1 {name=l901 sig_type=std_logic lab=bb}
+C {lab_pin.sym} 1800 0 0 0 {name=l902 sig_type=std_logic lab=wb}
+C {lab_pin.sym} 1840 0 0 1 {name=l903 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3070 -360 0 0 {name=Mbz_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3090 -390 0 1 {name=l904 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3090 -330 0 1 {name=l905 sig_type=std_logic lab=bz}
+C {lab_pin.sym} 3050 -360 0 0 {name=l906 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 3090 -360 0 1 {name=l907 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3070 -240 0 0 {name=Mbz_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3090 -270 0 1 {name=l908 sig_type=std_logic lab=bz}
+C {lab_pin.sym} 3090 -210 0 1 {name=l909 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3050 -240 0 0 {name=l910 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 3090 -240 0 1 {name=l911 sig_type=std_logic lab=vss}
 C {iopin.sym} -240 -360 0 0 {name=p167 lab=vdd}
 C {iopin.sym} -240 -330 0 0 {name=p168 lab=vss}
 C {ipin.sym} -240 -300 0 0 {name=p169 lab=enable}

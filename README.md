@@ -11,7 +11,7 @@ make        # every netlist, layout, Sendel table and the sizes, built from sour
 make test   # unit tests, design tests, the prediction check and the whole sign-off run; the last line is "N passed, N failed"
 ```
 
-The project needs these tools on the PATH: `signoff`, ngspice, xschem, magic, netgen, klayout and tclsh with tcllib (csv, cmdline and tcltest). `PDK_ROOT` must point at an open_pdks tree with sky130A. `.ci/run` installs the Debian packages that are missing and stops with a clear message when a tool is still absent.
+The project needs these tools on the PATH: `signoff`, ngspice, xschem, magic, netgen, klayout and tclsh with tcllib (csv, cmdline and tcltest). `PDK_ROOT` must point at an open_pdks tree with sky130A. `.ci/run` installs the Debian packages that are missing and stops with a clear message when a tool is still absent. It also stops at once on a machine that gives it fewer than 6 cores (`.ci/cores`), since the sign-off run's 48 lock runs would then run into CI's 120-minute stop (reports/ci_budget.md).
 
 To resize the delay cell and the trim after a change of the plan or the tables: `make sizes`, then `bin/sendel apply build/sizes/ring.sizes`, which writes the schematics (xschem/delay_cell.sch and xschem/bias.sch) and their netlists; `make` rebuilds the layouts from the netlists. A test fails while a committed schematic differs from what `sendel size` gives.
 

@@ -1,28 +1,42 @@
 # CI budget
 
-The plan's budget line is 45 minutes of CI on 8 cores, with the 2-core figure given beside it; CI itself stops a run at 120 minutes and must end within 60. This report holds the measured times of the latest landing, the links that balance the multiplier's ring and the rebuilt pump, and keeps the figures of the landings before it.
+The plan's budget line is 45 minutes of CI on 8 cores, with the 2-core figure given beside it; CI itself stops a run at 120 minutes and must end within 60. This report holds the measured times of the latest landing, the rebuilt bias branches and steering pair of the multiplier, and keeps the figures of the landings before it.
 
 ## Lock bench of this landing
 
-This landing gives every link of the ring the injection crossbar's gates and rebuilds the pump (multiplier notes, Injection and Tracking loop). The multiplier's schematic now holds 514 MOS devices, 2 resistors and a MIM capacitor, 58 devices more than the landing before: 56 in the seven links, 2 in the reference stage, 2 in the pump's up mirror, and 2 fewer in the run logic. The signoff run gains the fine range bench (benches/fine_range.sp, 20 runs of the bias and the extracted ring, 2.5 us at 200 ps) and a third transient in the open-loop lock run.
+This landing rebuilds the bias's vbp branch, fine segment and boost (multiplier notes, Starving bias branches, Boost and Tracking loop). The bias grows from 48 to 56 MOS devices, so the multiplier's schematic holds 522 MOS devices, 2 resistors and a MIM capacitor, 8 more than the landing before. The lock deck's calibration transient now runs to 1.05 us instead of 0.95 us, so that three periods of the slowest middle code fit (ff, 125 C, 1.71 V with passives high gave no value before).
+
+| run | CPU | how measured |
+|---|---|---|
+| lock bench at tt, this landing | 282.8 s, of which 59.9 s of calibration and 218.4 s of lock analysis (31953 time points, 110714 iterations) | `ngspice -b` on a copy of the tt run folder of `make lock-study` on this landing's working tree, with `rusage all` after each transient, run beside the landing before's folder while the lock study and the fine range bench shared the machine |
+| lock bench at tt, the landing before | 275.9 s, of which 55.2 s of calibration and 217.8 s of lock analysis (31953 time points, 110201 iterations) | the same, beside it |
+| fine range bench, 20 places | 15 min 9 s of user CPU, 4 min 36 s of wall time | `time signoff sim signoff/multiplier.toml fine_range --out build/fine`, beside the lock study |
+
+Both lock runs were made on a loaded machine, so their absolute times are about twice those of an idle one (the landing before's run took 127.7 s alone, below); their ratio is what this landing changes. A lock run costs 2.5% more, nearly all of it in the longer calibration; the eight added bias devices cost 0.3% of the lock analysis. On the landing before's figures (about 57 minutes on 8 cores of the slower machine, projected from the CI run of commit 2a7d7d7 below) the CI run therefore projects to about 58 minutes on 8 cores of the slower machine and about 3 hours on 2 cores, past the plan's 45-minute line and past CI's 120-minute stop on 2 cores.
+
+The restructuring that design review R14 asks for above 45 minutes is only partly done in this landing. .ci/run now stops with the figure when the machine has fewer than 6 cores (.ci/cores, tested in tests/ci_cores.test), so a 2-core machine fails at once with a plain reason instead of at CI's time limit. The lock runs are not shortened: of the 48 runs of the lock rows, 45 count lock cycles from enable (35 corners, eight enable phases and two lock-range references), so only the two duty runs and the open-loop run could start from a charged loop capacitor, about 6% of the lock study. The device count is the other lever, and this landing adds to it.
+
+### The landing before: links that balance the ring
+
+That landing gave every link of the ring the injection crossbar's gates and rebuilt the pump (multiplier notes, Injection and Tracking loop). The multiplier's schematic now holds 514 MOS devices, 2 resistors and a MIM capacitor, 58 devices more than the landing before: 56 in the seven links, 2 in the reference stage, 2 in the pump's up mirror, and 2 fewer in the run logic. The signoff run gains the fine range bench (benches/fine_range.sp, 20 runs of the bias and the extracted ring, 2.5 us at 200 ps) and a third transient in the open-loop lock run.
 
 | run | CPU (user) | how measured |
 |---|---|---|
-| lock bench at tt, this landing | 127.7 s, of which 102.2 s of lock analysis (31953 time points, 110201 iterations) | `ngspice -b` on a copy of the tt run folder of the CI run below, with `rusage all` after the lock transient; the landing before's tt folder ran beside it |
-| lock bench at tt, the landing before | 112.8 s, of which 90.2 s of lock analysis (31953 time points, 109466 iterations) | the same, beside it |
+| lock bench at tt, that landing | 127.7 s, of which 102.2 s of lock analysis (31953 time points, 110201 iterations) | `ngspice -b` on a copy of the tt run folder of the CI run below, with `rusage all` after the lock transient; the landing before's tt folder ran beside it |
+| lock bench at tt, the landing before it | 112.8 s, of which 90.2 s of lock analysis (31953 time points, 109466 iterations) | the same, beside it |
 | fine range bench at tt | 34 s | `time signoff sim signoff/multiplier.toml fine_range --corner tt`, alone |
 
 So a lock run costs 13% more, as its device count does. Eight lock runs side by side cost more than one alone: in the CI run below each took about 2.5 minutes of wall time, eight at a time.
 
 The CI run of commit f0b7eaf on this machine (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `334 passed, 0 failed` and `SIGNOFF OPEN` (drc, lvs, pex and faults pass; spec open only on pending rows) in 26 min 59 s of wall time and 168 min 28 s of user CPU, with 1334 s in the spec group and 110 s in the faults. Its fine range bench held each setting for 1.3 us (3.9 us a run, about 48 s of wall time eight at a time); the bench now holds the later two for 0.6 us. This machine is not the one of the landings before: the landing before's tt lock run took 113 s of CPU here against 244 s there (4 min 4 s alone). Scaled by that ratio, the CI run would take about 363 CPU minutes there, and at the landing before's 6.4 CPU minutes a minute of wall time, about 57 minutes on 8 cores, past the plan's 45-minute line and close to CI's 60, and about 3 hours on 2 cores, past the 120-minute stop. The CI run of commit 2a7d7d7, with the shorter fine range bench (same command, all 8 cores, nothing else running), ended the same way, `334 passed, 0 failed` and `SIGNOFF OPEN`, in 28 min 12 s of wall time and 177 min 6 s of user CPU, with 1424 s in the spec group and 120 s in the faults. The restructuring that the plan asks for above 45 minutes (short runs from a charged loop capacitor for the rows that do not count lock from enable, the step each row needs, the core check in .ci/run) is the work of design review R14 and is not done here.
 
-### The landing before: rebuilt tracking loop
+### Two landings before: rebuilt tracking loop
 
 That landing rebuilt the tracking loop and moved the lock transient from 100 ps to 50 ps, because its loop read 12 ps of drift at 100 ps against 1.6 ps at 50 ps at tt (multiplier notes, Tracking loop). Its lock bench ran on the multiplier's schematic, then 456 MOS devices, 2 resistors and a MIM capacitor, with 18 wiring capacitors of the bench: a calibration transient of 0.95 us at 200 ps and a lock transient of 1.56 us at 50 ps. In the signoff run below, with eight runs side by side, a run took 7 min 14 s of wall time (1 min 35 s of calibration and 5 min 39 s of lock), against about 6 minutes at 100 ps for the landing before. The signoff run holds 48 of them (35 corners, eight enable phases at tt, two lock-range references, two duty cycles and the open-loop run), six rounds of eight on 8 cores.
 
 The signoff run itself (`time signoff run signoff/multiplier.toml`, on the working tree that became commit 3ffea5a) took 56 min 24 s of wall time and 364 min 33 s of user CPU and ended SIGNOFF OPEN, with 3083 s in the spec group and 299 s in the faults; a scratch simulation of about 5 CPU minutes shared the machine during it. Against the landing before (49 min 11 s and 301 min 27 s for the same command) that is 21% more CPU. The CI run of commit 6c60ce2 (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `329 passed, 0 failed` and `SIGNOFF OPEN` but took 63 min 23 s of wall time and 412 min 39 s of user CPU, past CI's 60 minutes. A lock run alone took 4 min 4 s, but eight side by side took 7 min 14 s each: ngspice kept every node of the block at every time point, and eight runs shared the memory bandwidth. The deck now saves only the vectors its control script reads (benches/lock.sp, SAVED VECTORS). Eight copies of the tt run side by side then took 4 min 54 s to 5 min 17 s each, and one alone 3 min 51 s, with the same figures to the last digit (`ngspice -b` on a copy of the tt run folder of the signoff run, with and without the `.save` lines). The CI run of commit 0be492a, which carries that change (same command, all 8 cores, nothing else running), ended with `329 passed, 0 failed` and `SIGNOFF OPEN` in 45 min 19 s of wall time and 289 min 3 s of user CPU, 19 s past the plan's 45-minute line and 18 minutes less than the run before it. Projected on 2 cores from the user CPU it would take about 2 hours 25 minutes, past CI's 120-minute stop; no run was held to 2 cores. The restructuring that the plan asks for above 45 minutes (short runs from a charged loop capacitor for the rows that do not count lock from enable, the step each row needs, the core check) is the work of design review R14 and R15 and is not done here.
 
-### Two landings before: injection and first tracking loop
+### Three landings before: injection and first tracking loop
 
 The lock bench (benches/lock.sp) runs on the multiplier's schematic, 446 MOS devices and 2 resistors with 18 wiring capacitors of the bench: a calibration transient of 0.95 us at 200 ps and a lock transient of 1.56 us at 100 ps. In the signoff run of the working tree of that landing (`signoff run signoff/multiplier.toml`, all 8 cores, with other simulations sharing the machine for part of it) a run took about 6 minutes of wall time with eight runs side by side, so about 6 CPU minutes. The signoff run holds 49 of them: 35 corners, eight enable phases at tt, two lock-range references, two duty cycles, the open-loop run and the tt run again under each of its rows' names where signoff keeps them apart. That is about 290 CPU minutes, 37 minutes on 8 cores and about 2 hours 25 minutes on 2, on top of the landing before (57 CPU minutes).
 

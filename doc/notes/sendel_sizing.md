@@ -24,7 +24,7 @@ A plan is a Tcl file of one key and one value a line. It is read as data and nev
 | reference_ua | uA | above 0 | 1.0, the bias core's current at tt with trim2 low (multiplier notes) |
 | resistor_um | um | above 0 | 630, the core's resistor, Rtop and Rbottom together |
 | branch_ratio | | 1 or more | 4, the main starving current over the current of each diode branch |
-| fine_pct | % | above 0 | 10, the tracking loop's planned fine range, plus or minus |
+| fine_pct | % | above 0 | 12, the tracking loop's planned fine range upward (the segment lowers the frequency by more); 10 before the fine range had to cover the calibration's error at the cold corners (multiplier notes, Tracking loop) |
 | corners | | kit corners, tt among them | tt ss ff |
 
 ## Cell equations
@@ -63,7 +63,8 @@ The trim mirror of the bias (multiplier notes, Coarse trim) is sized for that st
 - bit 2: the resistor split, found by bisection, whose factor is r^4
 - bit 0: among output counts of 4 to 60 units whose segment (the nearest count to r - 1 of the output) gives a factor within 0.5% of r, the one whose middle code (3.5) lands nearest the nominal current
 
-- fine segment: the tracking loop steers it between the vbn branch and a sink on the vbp branch, so only the NMOS starving current moves. A stage's delay is the mean of its rising and falling ramps, so the NMOS current alone moves the frequency by about half its own change, and the segment is the smallest even count that gives twice the plan's fine_pct of NMOS current either way with bit 0 set, where its share is smallest. The output gives up half of it (the middle of the fine range keeps every code's current), and the vbp branch's copy devices, which also sink the steered-off part, are output / (output + fine / 2) of the vbn diode, longer at its width.
+- vbp branch: its sink (Mcopy) copies an NMOS diode of its own (Mvr_d), fed from `pg` by lvt units and a bit-0 segment of one unit, so the steering of the fine segment cannot reach `vbp` and the sink, with its gate at a low-density diode, stays saturated with its drain at `vbp` (0.25 to 0.8 V over the corners). The feed takes the units nearest output / segment (27 / 4, so 7), which keeps bit 0's factor (8 / 7 = 1.143 against 1.148); the diode is two NMOS units of 1/1 um and the copy the whole number of them nearest 2 x output / feed (8), so with bit 0 clear the branch carries the output's units, the vbn branch's middle current, within the 4% that the sizing allows (+3.7%). Diode, copy and the boost's copies (seven times the copy) are the same NMOS unit, so their ratios hold where the model's bins change with width: copies of 2.78/1 um on a diode of 1/1 um read 2.34 to 3.69 over the corners against 2.78, while unit copies read 3.69 to 4.10 against 4.
+- fine segment: a pair of lvt NMOS subtracts part of it from the `vbn` node (Msteer_b from `vbn`, Msteer_a to the supply, steered by `vctl` against `vbn`), on a tail of NMOS units (Mftail) that copies a diode fed like the vbp branch's (Mtr_p, Mtr_seg, Mtr_d), and the output carries half of it on top of its own units, so the middle of the fine range keeps every code's current and only the NMOS starving current moves. The pair's common source sits a VGS below `vbn`, so the segment needs no headroom above `vbn`. A stage's delay is the mean of its rising and falling ramps, so a share x more NMOS current raises the frequency by 2 / (1 + 1 / (1 + x)) - 1, and the same share less lowers it by more; the tail is the fewest units (each 3.5 pg units) whose share x with bit 0 set, where it is least, raises the frequency by the plan's fine_pct: for 12%, x must reach 2 x 0.12 / 0.88 = 0.273, which 5 units (17.5 pg units, x = 0.282) do and 4 (x = 0.226) do not. The output then carries round(27 + 17.5 / 2) = 36 units.
 
 The diode branches are 1/branch_ratio of the main starving devices: the PMOS one at the same length, the NMOS one twice as long, because a quarter of its width would be under the least width. Sendel then predicts the free-running frequency of every code at tt, and refuses a plan whose fine range is not more than half the largest step of those frequencies. The sizes file carries the bias schematic's properties and `trim` records (ratio, step, fine range, target and the predicted frequency of each code), which the coverage study reads.
 
