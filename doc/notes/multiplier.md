@@ -245,9 +245,9 @@ benches/lock.sp is a signoff deck that reads `fref`, `duty` and `enable_phase` (
 1. Calibration: `inject` low at the middle code 3, `enable` at 20 ns, 1.05 us at a 200 ps step (the trim sweep's step). The free-running frequency over three periods from 0.8 us, after the bias has settled, and the code ratio of the plan (1.1463) give the code nearest the reference, `trim_code`, and the chosen code's free-running error, `trim_error_pct`. The error is computed from the middle code's frequency and the ratio, so away from code 3 it carries the ratio's own error (reports/trim.md gives the measured steps).
 2. Lock: from `enable` low with the bias off, at the chosen code with `inject` high, `enable` rising `enable_phase` of a period after a reference edge, 100 ps ahead of it, then 57 reference cycles at a 50 ps step.
 
-In the open-loop run (`loop_open` = 1) a third transient runs the chosen code free, as the calibration does, and prints its measured error, `code_error_pct`. At tt the printed trim error of code 5 is +3.58% while the code runs at +0.43%, since the real step from code 3 to code 5 is smaller than the plan's ratio squared; the open-loop DNL is compared with the measured error (tests/signoff_lock.test).
+In the open-loop run (`loop_open` = 1) a third transient runs the chosen code free, as the calibration does, and prints its measured error, `code_error_pct`. The two differ where the real step from code 3 differs from the plan's ratio (in the landing before, code 5 at tt printed +3.58% and ran at +0.43%); in this landing's study code 4 at tt prints -2.04% and runs at -2.08%. The open-loop DNL is compared with the measured error (tests/signoff_lock.test).
 
-benches/lock.tcl reads the second transient's waveforms and prints the figures of the limits file on the ring's 16 phases (the zero crossings of true minus complement of the eight cells): `lock_cycles`, `frequency_error_ppm`, `phase_drift_ps` (taken on the same 16 edges of cycles 41 and 56), `edge_dnl` over the 256 intervals of cycles 41 to 56, and `supply_current_ua` from cycle 41 to 56. Its arithmetic is tested on synthetic edge lists in tests/lock_measure.test, each figure against a hand calculation. With `loop_open` = 1 a 1 kohm conductance of the bench holds `vctl` at `vbn`, which the pump's 1.4 uA cannot move, so the loop is open at the middle of its fine range.
+benches/lock.tcl reads the second transient's waveforms and prints the figures of the limits file on the ring's 16 phases (the zero crossings of true minus complement of the eight cells): `lock_cycles`, `frequency_error_ppm`, `phase_drift_ps` (taken on the same 16 edges of cycles 41 and 56), `edge_dnl` over the 256 intervals of cycles 41 to 56, and `supply_current_ua` from cycle 41 to 56. Its arithmetic is tested on synthetic edge lists in tests/lock_measure.test, each figure against a hand calculation. With `loop_open` = 1 a 1 kohm conductance of the bench holds `vctl` at `vbn`, which the pump's 1.87 uA cannot move, so the loop is open at the middle of its fine range.
 
 The deck saves only the vectors that its control script reads, since eight runs that kept every node shared the machine's memory bandwidth badly (reports/ci_budget.md). The lock transient runs at 50 ps, the step that the plan gives the drift and interval rows. The landing before ran it at 100 ps to save time, but the loop of this landing reads 12 ps of drift at 100 ps against 1.6 ps at 50 ps (Tracking loop, table of runs), so 100 ps would fail the drift row on the step alone. The cost of a run and of the CI run is in reports/ci_budget.md. The step check of design review R15 was run on this landing's tt deck (the run folder of `make lock-study`, once as written and once with the lock transient at 12.5 ps, then benches/lock.tcl on each):
 
