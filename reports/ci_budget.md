@@ -14,7 +14,7 @@ This landing rebuilds the bias's vbp branch, fine segment and boost (multiplier 
 
 Both lock runs were made on a loaded machine, so their absolute times are about twice those of an idle one (the landing before's run took 127.7 s alone, below); their ratio is what this landing changes. A lock run costs 2.5% more, nearly all of it in the longer calibration; the eight added bias devices cost 0.3% of the lock analysis. On the landing before's figures (about 57 minutes on 8 cores of the slower machine, projected from the CI run of commit 2a7d7d7 below) the CI run therefore projects to about 58 minutes on 8 cores of the slower machine by that count and about 3 hours on 2 cores, past the plan's 45-minute line and past CI's 120-minute stop on 2 cores.
 
-The CI run of commit eacde2d on this machine (`git clone /work/main ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `345 passed, 0 failed` and `SIGNOFF OPEN` in 23 min 42 s of wall time and 149 min 43 s of user CPU. Scaled by the factor of 2.16 between the two machines' tt lock runs (113 s here against 244 s there, below), that is about 51 minutes on 8 cores of the slower machine, past the 45-minute line.
+The CI run of commit eacde2d on this machine (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `345 passed, 0 failed` and `SIGNOFF OPEN` in 23 min 42 s of wall time and 149 min 43 s of user CPU. Scaled by the factor of 2.16 between the two machines' tt lock runs (113 s here against 244 s there, below), that is about 51 minutes on 8 cores of the slower machine, past the 45-minute line.
 
 The restructuring that design review R14 asks for above 45 minutes is only partly done in this landing. .ci/run now stops with the figure when the machine has fewer than 6 cores (.ci/cores, tested in tests/ci_cores.test), so a 2-core machine fails at once with a plain reason instead of at CI's time limit. The lock runs are not shortened: of the 48 runs of the lock rows, 45 count lock cycles from enable (35 corners, eight enable phases and two lock-range references), so only the two duty runs and the open-loop run could start from a charged loop capacitor, about 6% of the lock study. The device count is the other lever, and this landing adds to it.
 

@@ -1,6 +1,6 @@
 # Lock of the multiplier across corners
 
-The lock bench (benches/lock.sp, post script benches/lock.tcl) on the multiplier's schematic: a free-running calibration at code 3 picks the coarse code, then the block locks from enable low with the bias off, and the figures are read on the ring's 16 phases over reference cycles 41 to 56. The section below is written by benches/lock_study.tcl. Its values come from `make lock-study` (the lock bench through `signoff sim` at every place of the lock rows, 48 runs, 22 min 24 s of wall time and 141 CPU minutes on 8 cores while other runs shared the machine) on the working tree of the commit that carries this report, whose parent is 86c72f7; the reduction ran on the same tree. The multiplier notes, section Results, discuss it.
+The lock bench (benches/lock.sp, post script benches/lock.tcl) on the multiplier's schematic: a free-running calibration at code 3 picks the coarse code, then the block locks from enable low with the bias off, and the figures are read on the ring's 16 phases over reference cycles 41 to 56. The section below is written by benches/lock_study.tcl. Its values come from `make lock-study` (the lock bench through `signoff sim` at every place of the lock rows, 48 runs, 22 min 24 s of wall time and 141 CPU minutes on 8 cores while other runs shared the machine) on the working tree committed as eacde2d; the reduction ran on the same tree. The multiplier notes, section Results, discuss it.
 
 <!-- lock study: from here -->
 ## Lock across corners

@@ -236,7 +236,7 @@ An empty cell was not run. The first row's misses at the cold corners came from 
 | fine range | at the middle code (bit 0 set) the output carries 31 units and the tail 20; at 0.15 V, about four times n kT/q, the pair steers all but 1.5% of the tail one way, so the NMOS current moves by 10 x 0.97 of 31 units, x = 0.313, and the frequency by 2 / (1 + 1 / (1 + x)) - 1 | +13.5% above `vbn`, -18.6% below |
 | headroom of the fine tail at the worst corner | `ntail` sits a VGS below the higher gate of the pair: 0.26 V at sf, -40 C, 1.71 V with `vctl` 0.15 V below `vbn` (DC operating points of the bias at code 3 at seven corners), against about 4 kT/q = 80 mV that the tail needs in weak inversion at -40 C | 0.18 V to spare |
 
-The fine range bench (below) reads +14.1% and -22.9% at tt (`signoff sim signoff/multiplier.toml fine_range` on this landing's working tree), against +13.5% and -18.6% by hand (tests/signoff_lock.test holds each within 35%). The landing before's bench, with a PMOS pair on 14 units, read +10.9% and -11.0% at tt against 12.7% by hand.
+The fine range bench (below) reads +14.1% and -22.9% at tt (`signoff sim signoff/multiplier.toml fine_range` on the working tree committed as eacde2d), against +13.5% and -18.6% by hand (tests/signoff_lock.test holds each within 35%). The landing before's bench, with a PMOS pair on 14 units, read +10.9% and -11.0% at tt against 12.7% by hand.
 
 ## Lock bench
 
@@ -264,14 +264,14 @@ benches/fine_range.sp starves the ring cell (in the signoff run the extracted ri
 
 ## Results
 
-The lock study of this landing (`make lock-study`, the lock bench on the schematic at every place of the lock rows, on the working tree whose parent is commit 86c72f7) is in reports/lock.md. In short:
+The lock study of this landing (`make lock-study`, the lock bench on the schematic at every place of the lock rows, on the working tree committed as eacde2d) is in reports/lock.md. In short:
 
 - Every one of the 35 corners locks from enable within 32 cycles (ff, 125 C, 1.89 V), with at most 5.7 ppm of frequency error, 1.1 ps of drift and an edge DNL of 0.036 (ff, 125 C, 1.89 V), inside the margins that the block keeps for extraction (36 cycles, 500 ppm, 5 ps and 0.05). The landing before missed a lock row at five places, with a worst DNL of 0.145.
 - At tt the calibration picks code 4, and the block locks in 20 to 22 cycles from each of the eight enable phases. The tt run reads 21 cycles, 0.5 ppm, 0.01 ps and a DNL of 0.025. Both ends of the lock range lock in 20 and 23 cycles with 0.01 ps of drift, and at 45% and 55% duty the DNL is 0.022.
 - With the loop held open at tt the DNL is 0.309 against 15 times the chosen code's measured error of -2.08% (0.313), so the injection's own share follows the plan's model, and the closed loop takes it down to 0.025.
 - The replica crosses 6 to 8 ps after cell 7 at tt in scratch runs of the bias of this landing with the 4 um pair (Runs behind the choices); it was not read again with the 1 um pair, since the lock deck does not save the replica's nodes.
 
-The fine range bench (`signoff sim signoff/multiplier.toml fine_range` on this landing's working tree) moves the frequency by 12.3% to 15.5% up and 19.0% to 24.3% down at its 20 places, so every place keeps more than half the largest coarse step (9.3%) both ways. The landing before read +6.5% at ss, -40 C, 1.71 V with passives low.
+The fine range bench (`signoff sim signoff/multiplier.toml fine_range` on the working tree committed as eacde2d) moves the frequency by 12.3% to 15.5% up and 19.0% to 24.3% down at its 20 places, so every place keeps more than half the largest coarse step (9.3%) both ways. The landing before read +6.5% at ss, -40 C, 1.71 V with passives low.
 
 | corner | up (%) | down (%) |
 |---|---|---|
@@ -300,7 +300,7 @@ Measured on the schematic. The bias figures of the first table are from a DC ope
 | ring at code 2 (37.1 MHz) | 28.0 uA | 34 uA |
 | ring scaled to 39.375 MHz | 29.7 uA | |
 
-With the fine segment, a DC operating point of the bias at code 3 with `vctl` at `vbn` draws 7.22 uA (Mfine 0.98 uA, of which 0.50 uA reaches the sink, vbn diode 2.30 uA, vbp diode 2.19 uA), inside the 8 uA line. With this landing's bias (the same DC operating point, run beside the old bias at tt) it draws 7.30 uA at code 3, but 9.60 uA at code 5, which the calibration now picks at tt, past the 8 uA line by 1.6 uA, because the links slow the ring. The lock bench's `supply_current_ua` is the whole block locked, over cycles 41 to 56: 70.1 uA at tt, 5.6 uA more than the landing before, because the links slow the ring and the calibration picks code 5 instead of 3, and because the up source's mirror adds a third of the pump current. The parts of the block share one supply in the schematic, so the split of that current between the replica and mirror dummy (9 uA line with the detector's squaring stage), the reference stage, detector and pump (6 uA line) and the squaring stages (12 uA line) is not measured at this step; by hand the pump's two sources, its mirror and the follower draw about 4 to 5 uA all the time.
+With the first fine segment, a DC operating point of the bias at code 3 with `vctl` at `vbn` drew 7.22 uA, inside the 8 uA line, and with the bias of the landing before 9.60 uA at code 5, which the calibration then picked at tt. The lock bench's `supply_current_ua`, the whole block locked over cycles 41 to 56, reads 72.5 uA at tt in this landing's lock study (code 4), against 70.1 uA in the landing before's (code 5). The split of that current between the parts is measured free-running below.
 
 The trim sweep bench at tt, code 5, run on a copy of the landing before's netlist whose squaring stages, loop, bias, and replica and dummy each have their own zero-volt supply source (inject low, free-running at 39.60 MHz), split the block's 57.76 uA into: squaring stages 9.53 uA (line 12 uA), loop 4.05 uA, all of it static with the replica stopped (line 6 uA with the reference stage and detector), bias 9.59 uA (line 8 uA), replica and dummy 0.003 uA (stopped), and the rest, the ring with its links and the enable inverter, 34.6 uA, 34.4 uA scaled to 39.375 MHz (line 34 uA).
 
