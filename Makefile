@@ -78,10 +78,13 @@ trim-study: all
 	tclsh benches/trim_study.tcl build/trim/values.csv $(SIZES) reports/trim.md
 
 # the lock bench on the schematic at every corner and every place of the
-# lock rows, reduced into its section of reports/lock.md
+# lock rows, reduced into its section of reports/lock.md; signoff sim exits
+# with 1 when a binding row misses or gives no value (the spur rows, until
+# the combiner exists), which the report shows, and with more on an error
 lock-study: all
 	@rm -rf build/lock build/lock.txt
-	signoff sim signoff/multiplier.toml lock --schematic --out build/lock > build/lock.txt 2>&1 || { cat build/lock.txt; exit 1; }
+	signoff sim signoff/multiplier.toml lock --schematic --out build/lock > build/lock.txt 2>&1; \
+	    status=$$?; [ $$status -le 1 ] || { cat build/lock.txt; exit 1; }
 	tclsh benches/lock_study.tcl build/lock/spec/values.csv reports/lock.md
 
 signoff: all

@@ -6,6 +6,14 @@
 .param tref={1 / reference}
 .param tfirst=10n
 .param tenable={lock ? tfirst + (1 + phase) * tref - 100p : 20n}
+* the lock run ends half a period after the reference edge that closes
+* cycle 57, the last edge that benches/lock.tcl reads; cycle 1 begins at
+* the edge that follows enable, tfirst + tref at phase 0 and a period
+* later at any other phase
+.param tstop={tfirst + (58.5 + ceil(phase)) * tref}
+* the code is chosen for the nominal reference whatever fref is, so that
+* the lock-range runs hold the code of 39.375 MHz, as that row asks
+.param fcal=39.375e6
 .param bit0={code - 2 * floor(code / 2)}
 .param bit1={floor(code / 2) - 2 * floor(code / 4)}
 .param bit2={floor(code / 4)}
@@ -33,6 +41,8 @@ bopen xdut.vctl 0 i={loop_open} * (v(xdut.vctl) - v(xdut.vbn)) / 1k
 
 * the parameters as voltages, read back in .control
 vfref fref_value 0 {reference}
+vfcal fcal_value 0 {fcal}
+vstop stop_value 0 {tstop}
 vstep step_value 0 {trim_step}
 vopen open_value 0 {loop_open}
 
@@ -62,7 +72,7 @@ cnr xdut.rn 0 {wiring}
 * SAVED VECTORS
 * only what the control script reads, which keeps each run's memory small
 * when eight runs share the machine
-.save v(enable) v(ref) i(vdd) v(fref_value) v(step_value) v(open_value)
+.save v(enable) v(ref) i(vdd) v(fref_value) v(fcal_value) v(stop_value) v(step_value) v(open_value)
 .save v(xdut.p0) v(xdut.n0) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2)
 .save v(xdut.p3) v(xdut.n3) v(xdut.p4) v(xdut.n4) v(xdut.p5) v(xdut.n5)
 .save v(xdut.p6) v(xdut.n6) v(xdut.p7) v(xdut.n7)
@@ -71,24 +81,26 @@ cnr xdut.rn 0 {wiring}
 set num_threads=1
 
 * CALIBRATION
-* inject low and the middle code; three periods from 0.8 us, after the
-* bias has settled, give the free-running frequency, and the code ratios
-* give the code nearest the reference. The run ends at 1.05 us so that
-* three periods fit down to about 13 MHz, below the slowest middle code
-tran 200p 1.05u
-meas tran t_first when v(xdut.p0)=v(xdut.n0) rise=1 from=0.8u
-meas tran t_last when v(xdut.p0)=v(xdut.n0) rise=4 from=0.8u
+* inject low and the middle code; three periods from 0.6 us, after the
+* bias has settled (it settles within 0.4 us of enable at every corner),
+* give the free-running frequency, and the code ratios give the code
+* nearest the reference. The run ends at 0.85 us so that three periods
+* fit down to 12 MHz, below the slowest middle code (26 MHz)
+tran 200p 0.85u
+meas tran t_first when v(xdut.p0)=v(xdut.n0) rise=1 from=0.6u
+meas tran t_last when v(xdut.p0)=v(xdut.n0) rise=4 from=0.6u
 let f_middle = 3 / (t_last - t_first)
-let fref = v(fref_value)[0]
+let fcal = v(fcal_value)[0]
 let ratio = v(step_value)[0]
-let trim_code = 3 + floor(ln(fref / f_middle) / ln(ratio) + 0.5)
+let lock_stop = v(stop_value)[0]
+let trim_code = 3 + floor(ln(fcal / f_middle) / ln(ratio) + 0.5)
 if trim_code lt 0
   let trim_code = 0
 end
 if trim_code gt 7
   let trim_code = 7
 end
-let trim_error_pct = 100 * (f_middle * exp(ln(ratio) * (trim_code - 3)) / fref - 1)
+let trim_error_pct = 100 * (f_middle * exp(ln(ratio) * (trim_code - 3)) / fcal - 1)
 print trim_code trim_error_pct
 
 * LOCK
@@ -98,7 +110,7 @@ print trim_code trim_error_pct
 alterparam code = $&trim_code
 alterparam lock = 1
 reset
-tran 50p 1.56u
+tran 50p $&lock_stop
 let isup = -i(vdd)
 let d0 = v(xdut.p0) - v(xdut.n0)
 let d1 = v(xdut.p1) - v(xdut.n1)
@@ -119,9 +131,9 @@ let open = v(open_value)[0]
 if open > 0.5
   alterparam lock = 0
   reset
-  tran 200p 1.05u
-  meas tran t_first when v(xdut.p0)=v(xdut.n0) rise=1 from=0.8u
-  meas tran t_last when v(xdut.p0)=v(xdut.n0) rise=4 from=0.8u
+  tran 200p 0.85u
+  meas tran t_first when v(xdut.p0)=v(xdut.n0) rise=1 from=0.6u
+  meas tran t_last when v(xdut.p0)=v(xdut.n0) rise=4 from=0.6u
   let code_error_pct = 100 * (3 / (t_last - t_first) / v(fref_value)[0] - 1)
   print code_error_pct
 end

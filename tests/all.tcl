@@ -43,8 +43,22 @@ if {[llength $files] == 0} {
 set passed 0
 set failed 0
 set missed 0
+
+# The sign-off run takes most of the time, its simulations side by side on
+# every core. It starts first, so that the files before it in the order run
+# beside it, and the files after it, which read its results, run after it
+# ends; the outcomes are still read and printed in the order of the files.
+set channels {}
+set signoffFile [file join $testsDirectory signoff.test]
+if {$signoffFile in $files} {
+    dict set channels $signoffFile [open |[list [info nameofexecutable] $signoffFile 2>@1]]
+}
 foreach file $files {
-    set channel [open |[list [info nameofexecutable] $file 2>@1]]
+    if {[dict exists $channels $file]} {
+        set channel [dict get $channels $file]
+    } else {
+        set channel [open |[list [info nameofexecutable] $file 2>@1]]
+    }
     set output [read $channel]
     set status [catch {close $channel}]
 

@@ -17,7 +17,7 @@ To resize the delay cell and the trim after a change of the plan or the tables: 
 
 ## Sign-off
 
-`signoff run signoff/multiplier.toml` judges what make has built: DRC and LVS of both cells, extraction, the specification rows over the 35 corners, the lock files and the planted faults. The multiplier is not laid out, so its lock rows run on its schematic with the lock bench at every corner and stay open, its trim sweep, bias start-up and fine-range bench run there as stretch rows, and tests/bias_start.test holds the bias start-up to every corner. Only a last line of SIGNOFF PASS means signed off. While rows of the specification are not met, the run ends in SIGNOFF OPEN and every open item is listed, with its reason, in signoff/pending. CI accepts OPEN or PASS and fails on FAIL or ERROR.
+`signoff run signoff/multiplier.toml` judges what make has built: DRC and LVS of both cells, extraction, the specification rows over the 35 corners, the lock files and the planted faults. The multiplier is not laid out, so its lock rows run on its schematic with the lock bench at every corner and stay open, its trim sweep, bias start-up and fine-range bench run there as stretch rows, and tests/bias_start.test holds the bias start-up to every corner. `make test` starts the sign-off run (tests/signoff.test) first and runs the test files before it in name order beside it, and those after it, among them tests/signoff_lock.test, which reads its results, once it has ended. Only a last line of SIGNOFF PASS means signed off. While rows of the specification are not met, the run ends in SIGNOFF OPEN and every open item is listed, with its reason, in signoff/pending. CI accepts OPEN or PASS and fails on FAIL or ERROR.
 
 `signoff/multiplier.limits.toml` and `signoff/sensor.limits.toml` are the locked specification and are never edited.
 

@@ -100,10 +100,10 @@ benches/bias_start.sp starts the bias at trim code 3, loaded with the ring's sta
 
 | start | bias on | time until vbn and vsg of vbp stay within 1% |
 |---|---|---|
-| from enable | at every corner | 380 ns (sf, -40 C, 1.89 V) to 1110 ns (sf, -40 C, 1.71 V), 540 ns at tt |
-| from the supply ramp, after its end | at every corner | 240 ns (tt, -40 C, 1.89 V) to 1080 ns (sf, -40 C, 1.71 V), 330 ns at tt |
+| from enable | at every corner | 220 ns (ff, -40 C, 1.89 V) to 390 ns (ff, 125 C, 1.71 V, passives high), 280 ns at tt |
+| from the supply ramp, after its end | at every corner | 0 ns, settled before the ramp ended (fs, 125 C, 1.89 V), to 650 ns (sf, -40 C, 1.71 V), 100 ns at tt |
 
-These figures are from the signoff run of the rebuilt tracking loop (commit 3ffea5a). This landing's bias (new vbp branch, fine tail and boost branch) runs the same test in CI, but its settling times were not read out into this table. The first version of this table (910 and 880 ns at sf, -40 C, 1.71 V) was made before the loop's hold inverter was added; the landing before read up to 1020 ns with it on the boost's window node, and moving it to the boost's complement, where it no longer loads that node, moved the settling by -50 to +180 ns at some corners. The settling time is set by the end of the boost and the step it leaves on `vbn` and `vbp`, not by the core, which carries its current within about 80 ns of `enable`. Nine tenths of a microsecond is most of the 40 reference cycles of the lock row, so the injection and tracking loop step must lock while the bias still settles, or the boost must end more cleanly. The same test removes Mkick from a copy of the netlist (tests/faults/bias_no_startup.patch), and the bias then stays off at tt.
+These figures are the `bias_settle` stretch rows of the signoff run in the CI run of commit fe5ce3e (the bias with the vbp branch on a diode of its own, the fine tail and the boost branch on `bb`). The signoff run of the rebuilt tracking loop (commit 3ffea5a) read 380 to 1110 ns from enable and 240 to 1080 ns from the supply ramp, with the boost's end leaving a step on `vbp`; the first version of this table (910 and 880 ns at sf, -40 C, 1.71 V) was made before the loop's hold inverter was added. With the boost branch on its own node, whose end leaves no step on `vbp` (Boost), the bias now settles within 390 ns of `enable` at every corner, well inside the first 40 reference cycles. The core carries its current within about 80 ns of `enable`. The lock bench's calibration measures from 0.6 us (Lock bench). The same test removes Mkick from a copy of the netlist (tests/faults/bias_no_startup.patch), and the bias then stays off at tt.
 
 ## Injection
 
@@ -156,7 +156,7 @@ The pump's sources run all the time and switches steer each one either to `vctl`
 - The up source was a PMOS on `vbp`, which sits in triode with its drain at `vctl`, while the down source, an NMOS on `vbn`, is saturated, so the two differed by corner. The up source is now a copy of the NMOS current: an NMOS of a third of the down source (0.42/18) on `vbn` feeds an lvt PMOS diode (1/4), copied three times into the up branch.
 - The follower's PMOS mirror and NMOS pair are now lvt, since at sf, -40 C, 1.8 V its standard devices ran out of headroom and the dump node sat 67 mV from `vctl` (16 to 18 mV at 1.71 V with either).
 
-The down source stays one NMOS of 0.42/6 um on `vbn`, which in DC operating points of the pump's sources at code 5 with `vctl` at `vbn` carries 2.6 to 5.2% less than the up source at six corners. Three devices of the up source's reference (0.42/18 um each) would match the two by construction, and in those operating points the up source then carried -1.0 to +1.7% more. In lock that helped when cold and hurt when hot, so the single device is kept. Scratch runs of the lock study's decks on the two netlists (the calibration run to 1.05 us, as now in benches/lock.sp) gave lock cycles, drift in ps and edge DNL:
+The down source stays one NMOS of 0.42/6 um on `vbn`, which in DC operating points of the pump's sources at code 5 with `vctl` at `vbn` carries 2.6 to 5.2% less than the up source at six corners. Three devices of the up source's reference (0.42/18 um each) would match the two by construction, and in those operating points the up source then carried -1.0 to +1.7% more. In lock that helped when cold and hurt when hot, so the single device is kept. Scratch runs of the lock study's decks on the two netlists (the calibration run to 1.05 us, as benches/lock.sp was at eacde2d) gave lock cycles, drift in ps and edge DNL:
 
 | corner | one 0.42/6 (this landing) | three 0.42/18 | two 0.42/12 |
 |---|---|---|---|
@@ -242,10 +242,12 @@ The fine range bench (below) reads +14.1% and -22.9% at tt (`signoff sim signoff
 
 benches/lock.sp is a signoff deck that reads `fref`, `duty` and `enable_phase` (and `loop_open`, for the open-loop run). Its control script runs two transients:
 
-1. Calibration: `inject` low at the middle code 3, `enable` at 20 ns, 1.05 us at a 200 ps step (the trim sweep's step). The free-running frequency over three periods from 0.8 us, after the bias has settled, and the code ratio of the plan (1.1463) give the code nearest the reference, `trim_code`, and the chosen code's free-running error, `trim_error_pct`. The error is computed from the middle code's frequency and the ratio, so away from code 3 it carries the ratio's own error (reports/trim.md gives the measured steps).
-2. Lock: from `enable` low with the bias off, at the chosen code with `inject` high, `enable` rising `enable_phase` of a period after a reference edge, 100 ps ahead of it, then 57 reference cycles at a 50 ps step.
+1. Calibration: `inject` low at the middle code 3, `enable` at 20 ns, 0.85 us at a 200 ps step (the trim sweep's step). The free-running frequency over three periods from 0.6 us, after the bias has settled, and the code ratio of the plan (1.1463) give the code nearest the nominal reference of 39.375 MHz, `trim_code`, and the chosen code's free-running error against it, `trim_error_pct`. The code is chosen for 39.375 MHz whatever `fref` is, so that the lock-range runs hold the code of the nominal reference, as the lock-range row asks. The error is computed from the middle code's frequency and the ratio, so away from code 3 it carries the ratio's own error (reports/trim.md gives the measured steps).
+2. Lock: from `enable` low with the bias off, at the chosen code with `inject` high, `enable` rising `enable_phase` of a period after a reference edge, 100 ps ahead of it, then 57 reference cycles at a 50 ps step. The run ends half a period after the reference edge that closes cycle 57, the last edge that benches/lock.tcl reads: 1.496 us at tt and enable phase 0, and 1.521 us at the other phases, whose cycle 1 begins a period later.
 
-In the open-loop run (`loop_open` = 1) a third transient runs the chosen code free, as the calibration does, and prints its measured error, `code_error_pct`. The two differ where the real step from code 3 differs from the plan's ratio (in the landing before, code 5 at tt printed +3.58% and ran at +0.43%); in this landing's study code 4 at tt prints -2.04% and runs at -2.08%. The open-loop DNL is compared with the measured error (tests/signoff_lock.test).
+Up to commit fe5ce3e the calibration ran to 1.05 us and measured from 0.8 us, which was chosen while the bias took up to 1.1 us to settle (the figures of 3ffea5a in Start-up from enable and from the supply), and the lock run ended at 1.56 us whatever the phase and the reference. Both were cut for the CI budget (reports/ci_budget.md) once the bias of eacde2d was seen to settle within 0.4 us. Scratch copies of the calibration at the 35 corners (the run folders of the CI run of fe5ce3e, the calibration transient to 1.05 us with the frequency over three periods from 0.4, 0.5, 0.6 and 0.8 us) gave the same code from 0.6 us as from 0.8 us at every corner, with the code's error within 0.30 of a percent of it. The frequency still moves at 125 C: from 0.6 us it reads 0.13 to 0.30% above the reading from 0.8 us at the twelve 125 C corners, and within 0.06% at the others. From 0.5 us two corners chose another code (ff and sf, 125 C, 1.89 V, both near the middle between two codes), so 0.6 us is kept.
+
+In the open-loop run (`loop_open` = 1) a third transient runs the chosen code free, as the calibration does, and prints its measured error, `code_error_pct`. The two differ where the real step from code 3 differs from the plan's ratio (in an earlier landing, code 5 at tt printed +3.58% and ran at +0.43%); in the study of eacde2d code 4 at tt printed -2.04% and ran at -2.08%, and with the calibration from 0.6 us it prints -2.06% and runs at -2.10%. The open-loop DNL is compared with the measured error (tests/signoff_lock.test).
 
 benches/lock.tcl reads the second transient's waveforms and prints the figures of the limits file on the ring's 16 phases (the zero crossings of true minus complement of the eight cells): `lock_cycles`, `frequency_error_ppm`, `phase_drift_ps` (taken on the same 16 edges of cycles 41 and 56), `edge_dnl` over the 256 intervals of cycles 41 to 56, and `supply_current_ua` from cycle 41 to 56. Its arithmetic is tested on synthetic edge lists in tests/lock_measure.test, each figure against a hand calculation. With `loop_open` = 1 a 1 kohm conductance of the bench holds `vctl` at `vbn`, which the pump's 1.87 uA cannot move, so the loop is open at the middle of its fine range.
 
@@ -264,12 +266,12 @@ benches/fine_range.sp starves the ring cell (in the signoff run the extracted ri
 
 ## Results
 
-The lock study of this landing (`make lock-study`, the lock bench on the schematic at every place of the lock rows, on the working tree committed as eacde2d) is in reports/lock.md. In short:
+The lock study (`make lock-study`, the lock bench on the schematic at every place of the lock rows, on the tree of fe5ce3e with the lock deck of the landing after it, which measures the calibration from 0.6 us and ends the lock run by the enable phase) is in reports/lock.md. Its lock figures are those of eacde2d's bias to the last digit. In short:
 
 - Every one of the 35 corners locks from enable within 32 cycles (ff, 125 C, 1.89 V), with at most 5.7 ppm of frequency error, 1.1 ps of drift and an edge DNL of 0.036 (ff, 125 C, 1.89 V), inside the margins that the block keeps for extraction (36 cycles, 500 ppm, 5 ps and 0.05). The landing before missed a lock row at five places, with a worst DNL of 0.145.
 - At tt the calibration picks code 4, and the block locks in 20 to 22 cycles from each of the eight enable phases. The tt run reads 21 cycles, 0.5 ppm, 0.01 ps and a DNL of 0.025. Both ends of the lock range lock in 20 and 23 cycles with 0.01 ps of drift, and at 45% and 55% duty the DNL is 0.022.
-- With the loop held open at tt the DNL is 0.309 against 15 times the chosen code's measured error of -2.08% (0.313), so the injection's own share follows the plan's model, and the closed loop takes it down to 0.025.
-- The replica crosses 6 to 8 ps after cell 7 at tt in scratch runs of the bias of this landing with the 4 um pair (Runs behind the choices); it was not read again with the 1 um pair, since the lock deck does not save the replica's nodes.
+- With the loop held open at tt the DNL is 0.309 against 15 times the chosen code's measured error of -2.10% (0.314), so the injection's own share follows the plan's model, and the closed loop takes it down to 0.025.
+- The replica crosses 7.1 ps after cell 7 at tt (7.0 to 7.3 ps over cycles 41 to 56), inside the 20 ps that the detector's offset is held to: a scratch copy of the tt run folder of the CI run of fe5ce3e that also saved the replica's nodes, read at the differential crossings by a second script. With the 4 um pair it read 6 to 8 ps (Runs behind the choices).
 
 The fine range bench (`signoff sim signoff/multiplier.toml fine_range` on the working tree committed as eacde2d) moves the frequency by 12.3% to 15.5% up and 19.0% to 24.3% down at its 20 places, so every place keeps more than half the largest coarse step (9.3%) both ways. The landing before read +6.5% at ss, -40 C, 1.71 V with passives low.
 
