@@ -1,22 +1,79 @@
 # CI budget
 
-The plan's budget line is 45 minutes of CI on 8 cores, with the 2-core figure given beside it; CI itself stops a run at 120 minutes and must end within 60. This report holds the measured times of the latest landing, the rebuilt bias branches and steering pair of the multiplier, and keeps the figures of the landings before it.
+The plan's budget line is 45 minutes of CI on 8 cores, with the 2-core figure given beside it; CI itself stops a run at 120 minutes and must end within 60. This report holds the measured times of the latest landing, the restructuring of the CI run that design review R14 asks for above 45 minutes, and keeps the figures of the landings before it.
 
-## Lock bench of this landing
+## The CI run restructured (design review R14)
 
-This landing rebuilds the bias's vbp branch, fine segment and boost (multiplier notes, Starving bias branches, Boost and Tracking loop). The bias grows from 48 to 56 MOS devices, so the multiplier's schematic holds 522 MOS devices, 2 resistors and a MIM capacitor, 8 more than the landing before. The lock deck's calibration transient now runs to 1.05 us instead of 0.95 us, so that three periods of the slowest middle code fit (ff, 125 C, 1.71 V with passives high gave no value before).
+### Where the time went
+
+The CI run of commit fe5ce3e, on a clean clone with an empty HOME on all 8 cores of the machine that this landing was made on (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, nothing else running), ended with `345 passed, 0 failed` and `SIGNOFF OPEN` in 46 min 33 s of wall time and 304 min 55 s of user CPU, past the plan's 45-minute line. Commit eacde2d, with the same benches, had taken 23 min 42 s on the machine of the landing before (below). Its stages, from the file times of the run and the signoff output:
+
+| stage | wall time |
+|---|---|
+| build (tables, netlists, sizes, layouts) | about 1 min |
+| test files before tests/signoff.test, one after another | 2 min 19 s |
+| signoff drc, lvs and pex | 14 s |
+| signoff spec | 2433 s (40 min 33 s) |
+| signoff faults (the prediction check on a clean and on a faulted copy, one after the other) | 158 s |
+
+The spec group's runs, from the times of each run's folder (a run's wall time with up to eight side by side):
+
+| bench | runs | wall time a run, mean | sum |
+|---|---|---|---|
+| lock (47 runs of the limits file's rows and the open-loop run) | 48 | 304 s | 14605 s |
+| ring (ring_starts at 35 corners, 40 mismatch samples) | 75 | 17 s | 1290 s |
+| fine range | 20 | 55 s | 1110 s |
+| trim sweep | 8 | 78 s | 627 s |
+| bias start-up | 70 | 2 s | 136 s |
+| ring restart | 4 | 21 s | 84 s |
+
+signoff starts the runs in the order of the rows, the limits file's first. The open-loop run belongs to a row of the project's own at the end of signoff/multiplier.toml, so it started 36 minutes into the group, after every other run had started, and ran alone for its last 3 min 42 s while the other seven cores stood idle.
+
+### What this landing changes
+
+- Rows in the order of their runs' length (signoff/multiplier.toml, ORDER OF THE ROWS): the lock bench's open-loop run right after the limits file's lock rows, then the trim sweep, the fine range bench, the ring's rows and the bias start-up, so that the short runs fill the cores at the end.
+- The lock deck's calibration measures three periods from 0.6 us and ends at 0.85 us instead of 0.8 and 1.05 us, since this bias settles within 0.4 us of `enable` (multiplier notes, Lock bench, with the check at the 35 corners that every code stays the same).
+- The lock run ends half a period after the reference edge that closes cycle 57, at 1.496 us at phase 0 and 1.521 us at the other phases, instead of 1.56 us.
+- tests/all.tcl starts the sign-off run first and runs the test files before it in name order beside it (2 min 19 s that ran alone before), and those after it, which read its results, once it has ended.
+
+No row, corner, run or step is dropped: every lock run still counts lock from enable over 57 reference cycles at 50 ps, and the lock figures of the lock study are the same as before to the last digit (reports/lock.md).
+
+The lock deck's saving, from the tt run folders of the CI run of fe5ce3e and of the lock study of this deck, run side by side with `ngspice -b` and `rusage all` after the lock transient, beside the tt run of commit 0be492a and nothing else:
+
+| run | CPU in all | lock analysis | time points of the lock analysis |
+|---|---|---|---|
+| tt, the deck of fe5ce3e | 333.7 s | 257.2 s | 31953 |
+| tt, this landing's deck | 321.8 s | 259.3 s | 30631 |
+
+A run costs 3.6% less: the calibration 18% less (76.5 s against 62.5 s), the lock analysis 4% fewer time points, within the spread of two runs side by side.
+
+### The CI run of this landing
+
+The CI run of commit 3602500 (same command, all 8 cores, nothing else running) ended with `345 passed, 0 failed` and `SIGNOFF OPEN` in 50 min 42 s of wall time and 370 min 6 s of user CPU, with 2743 s in the spec group and 235 s in the faults. That is still past the plan's 45-minute line, so the restructuring of design review R14 is not finished.
+
+The machine ran slower during this run than during the CI run of fe5ce3e. The benches that this landing leaves as they were took 34% more in all (4354 s of run time against 3247 s: ring 24 s a run against 17 s, trim sweep 106 s against 78 s, fine range 70 s against 55 s, bias start-up 3 s against 2 s, ring restart 30 s against 21 s), and the faults, which run the same prediction check, 235 s against 158 s. The lock runs took 21% more (368 s a run against 304 s, 17682 s in all). Scaled down by 1.34, the run would have taken about 38 minutes at the speed of the fe5ce3e run, against 46 min 33 s; the scaling rests on the unchanged benches only and is an estimate, not a run. In the spec group the open-loop run now ran among the lock runs (it ended 1 s before the last of them), and the other benches' runs followed in the 7 min 5 s after it. The test files before tests/signoff.test ran beside the sign-off run: their last scratch folder was made 3 min 42 s after it started. On 2 cores the 370 CPU minutes would take about 3 hours, past CI's 120-minute stop, where .ci/cores stops the run at once.
+
+What R14 still leaves: the device levers of the plan (the multiplier holds 522 MOS devices without its combiner and output buffer, against about 410 for the whole block in the plan), and short runs from a pre-charged loop capacitor for the mismatch and fixed-trim rows once their benches exist. Neither is done in this landing.
+
+### How fast this machine is
+
+This machine's speed moved within the landing. The tt lock run of fe5ce3e took 221 s of CPU (173.7 s of lock analysis) early in the landing, beside only the last step of the CI run of fe5ce3e (its faults, on one core), 333.7 s beside two other runs about 95 minutes later, and 330.7 s alone right after the CI run of 3602500, 1.50 times its first figure. The tt run of commit 0be492a, the deck whose times on the two earlier machines are known, took 284.9 s beside the same two runs, against 244 s alone on the slower machine of the landings before and 113 s on the faster one (below). So at that hour this machine was the slowest measured so far, about 1.17 times the slower machine, and the plan's line applies to its own CI run.
+
+## The landing before: rebuilt bias branches
+
+That landing (eacde2d) rebuilt the bias's vbp branch, fine segment and boost (multiplier notes, Starving bias branches, Boost and Tracking loop). The bias grew from 48 to 56 MOS devices, so the multiplier's schematic holds 522 MOS devices, 2 resistors and a MIM capacitor, 8 more than the landing before it. Its lock deck's calibration transient ran to 1.05 us instead of 0.95 us, so that three periods of the slowest middle code fit (ff, 125 C, 1.71 V with passives high gave no value before).
 
 | run | CPU | how measured |
 |---|---|---|
-| lock bench at tt, this landing | 282.8 s, of which 59.9 s of calibration and 218.4 s of lock analysis (31953 time points, 110714 iterations) | `ngspice -b` on a copy of the tt run folder of `make lock-study` on this landing's working tree, with `rusage all` after each transient, run beside the landing before's folder while the lock study and the fine range bench shared the machine |
-| lock bench at tt, the landing before | 275.9 s, of which 55.2 s of calibration and 217.8 s of lock analysis (31953 time points, 110201 iterations) | the same, beside it |
+| lock bench at tt, that landing | 282.8 s, of which 59.9 s of calibration and 218.4 s of lock analysis (31953 time points, 110714 iterations) | `ngspice -b` on a copy of the tt run folder of `make lock-study` on that landing's working tree, with `rusage all` after each transient, run beside the folder of the landing before it while the lock study and the fine range bench shared the machine |
+| lock bench at tt, the landing before it | 275.9 s, of which 55.2 s of calibration and 217.8 s of lock analysis (31953 time points, 110201 iterations) | the same, beside it |
 | fine range bench, 20 places | 15 min 9 s of user CPU, 4 min 36 s of wall time | `time signoff sim signoff/multiplier.toml fine_range --out build/fine`, beside the lock study |
 
-Both lock runs were made on a loaded machine, so their absolute times are about twice those of an idle one (the landing before's run took 127.7 s alone, below); their ratio is what this landing changes. A lock run costs 2.5% more, nearly all of it in the longer calibration; the eight added bias devices cost 0.3% of the lock analysis. On the landing before's figures (about 57 minutes on 8 cores of the slower machine, projected from the CI run of commit 2a7d7d7 below) the CI run therefore projects to about 58 minutes on 8 cores of the slower machine by that count and about 3 hours on 2 cores, past the plan's 45-minute line and past CI's 120-minute stop on 2 cores.
+Both lock runs were made on a loaded machine, so their absolute times are about twice those of an idle one (the run of the landing before it took 127.7 s alone, below); their ratio is what that landing changed. A lock run costs 2.5% more, nearly all of it in the longer calibration; the eight added bias devices cost 0.3% of the lock analysis. On the figures of the landing before it (about 57 minutes on 8 cores of the slower machine, projected from the CI run of commit 2a7d7d7 below) the CI run therefore projects to about 58 minutes on 8 cores of the slower machine by that count and about 3 hours on 2 cores, past the plan's 45-minute line and past CI's 120-minute stop on 2 cores.
 
-The CI run of commit eacde2d on this machine (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `345 passed, 0 failed` and `SIGNOFF OPEN` in 23 min 42 s of wall time and 149 min 43 s of user CPU. Scaled by the factor of 2.16 between the two machines' tt lock runs (113 s here against 244 s there, below), that is about 51 minutes on 8 cores of the slower machine, past the 45-minute line.
+The CI run of commit eacde2d on that landing's machine (`git clone <main> ci && cd ci && HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, all 8 cores, nothing else running) ended with `345 passed, 0 failed` and `SIGNOFF OPEN` in 23 min 42 s of wall time and 149 min 43 s of user CPU. Scaled by the factor of 2.16 between the two machines' tt lock runs (113 s on it against 244 s on the slower one, below), that is about 51 minutes on 8 cores of the slower machine, past the 45-minute line.
 
-The restructuring that design review R14 asks for above 45 minutes is only partly done in this landing. .ci/run now stops with the figure when the machine has fewer than 6 cores (.ci/cores, tested in tests/ci_cores.test), so a 2-core machine fails at once with a plain reason instead of at CI's time limit. The lock runs are not shortened: of the 48 runs of the lock rows, 45 count lock cycles from enable (35 corners, eight enable phases and two lock-range references), so only the two duty runs and the open-loop run could start from a charged loop capacitor, about 6% of the lock study. The device count is the other lever, and this landing adds to it.
+The restructuring that design review R14 asks for above 45 minutes was only partly done in that landing. .ci/run stops with the figure when the machine has fewer than 6 cores (.ci/cores, tested in tests/ci_cores.test), so a 2-core machine fails at once with a plain reason instead of at CI's time limit. The lock runs were not shortened: of the 48 runs of the lock rows, 45 count lock cycles from enable (35 corners, eight enable phases and two lock-range references), so only the two duty runs and the open-loop run could start from a charged loop capacitor, about 6% of the lock study. The device count is the other lever, and that landing added to it.
 
 ### The landing before: links that balance the ring
 

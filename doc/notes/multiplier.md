@@ -266,7 +266,7 @@ benches/fine_range.sp starves the ring cell (in the signoff run the extracted ri
 
 ## Results
 
-The lock study (`make lock-study`, the lock bench on the schematic at every place of the lock rows, on the tree of fe5ce3e with the lock deck of the landing after it, which measures the calibration from 0.6 us and ends the lock run by the enable phase) is in reports/lock.md. Its lock figures are those of eacde2d's bias to the last digit. In short:
+The lock study (`make lock-study`, the lock bench on the schematic at every place of the lock rows, on the tree of fe5ce3e with the lock deck of commit 3602500, which measures the calibration from 0.6 us and ends the lock run by the enable phase) is in reports/lock.md. Its lock figures are those of eacde2d's bias to the last digit. In short:
 
 - Every one of the 35 corners locks from enable within 32 cycles (ff, 125 C, 1.89 V), with at most 5.7 ppm of frequency error, 1.1 ps of drift and an edge DNL of 0.036 (ff, 125 C, 1.89 V), inside the margins that the block keeps for extraction (36 cycles, 500 ppm, 5 ps and 0.05). The landing before missed a lock row at five places, with a worst DNL of 0.145.
 - At tt the calibration picks code 4, and the block locks in 20 to 22 cycles from each of the eight enable phases. The tt run reads 21 cycles, 0.5 ppm, 0.01 ps and a DNL of 0.025. Both ends of the lock range lock in 20 and 23 cycles with 0.01 ps of drift, and at 45% and 55% duty the DNL is 0.022.
