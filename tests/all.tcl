@@ -48,14 +48,14 @@ set missed 0
 # every core. It starts first, so that the files before it in the order run
 # beside it, and the files after it, which read its results, run after it
 # ends; the outcomes are still read and printed in the order of the files.
-set channels {}
 set signoffFile [file join $testsDirectory signoff.test]
+set signoffChannel {}
 if {$signoffFile in $files} {
-    dict set channels $signoffFile [open |[list [info nameofexecutable] $signoffFile 2>@1]]
+    set signoffChannel [open |[list [info nameofexecutable] $signoffFile 2>@1]]
 }
 foreach file $files {
-    if {[dict exists $channels $file]} {
-        set channel [dict get $channels $file]
+    if {$file eq $signoffFile} {
+        set channel $signoffChannel
     } else {
         set channel [open |[list [info nameofexecutable] $file 2>@1]]
     }

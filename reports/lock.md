@@ -1,6 +1,6 @@
 # Lock of the multiplier across corners
 
-The lock bench (benches/lock.sp, post script benches/lock.tcl) on the multiplier's schematic: a free-running calibration at code 3 picks the coarse code, then the block locks from enable low with the bias off, and the figures are read on the ring's 16 phases over reference cycles 41 to 56. The section below is written by benches/lock_study.tcl. Its values come from `make lock-study` (the lock bench through `signoff sim` at every place of the lock rows, 48 runs, 32 min 14 s of wall time and 249 CPU minutes on 8 cores with nothing else running) on the tree of fe5ce3e with the lock deck of commit 3602500: the calibration measured from 0.6 us to 0.85 us, the lock run ended by the enable phase, the code chosen for 39.375 MHz. Against the values file of the signoff run in the CI run of fe5ce3e, every lock figure (lock cycles, frequency error, drift, edge DNL and supply current at every place) is the same to the last digit and every code is the same; the trim errors moved by up to 0.34 of a percent (ff, 125 C, 1.89 V), and the open-loop run's measured code error from -2.08% to -2.10%. Signoff sim exits with 1 while the spur rows give no value, so the reduction was run by hand with the command below, as the Makefile now does. The multiplier notes, section Results, discuss it.
+The lock bench (benches/lock.sp, post script benches/lock.tcl) on the multiplier's schematic: a free-running calibration at code 3 picks the coarse code, then the block locks from enable low with the bias off, and the figures are read on the ring's 16 phases over reference cycles 41 to 56. The section below is written by benches/lock_study.tcl. Its values come from `make lock-study` (the lock bench through `signoff sim` at every place of the lock rows, 48 runs, 32 min 14 s of wall time and 249 CPU minutes on 8 cores, with only a bias start-up run of a few seconds beside it) on the tree of fe5ce3e with the lock deck of commit 3602500: the calibration measured from 0.6 us to 0.85 us, the lock run ended by the enable phase, the code chosen for 39.375 MHz. Against the values file of the signoff run in the CI run of fe5ce3e, every lock figure (lock cycles, frequency error, drift, edge DNL and supply current at every place) is the same to the last digit and every code is the same; the trim errors moved by up to 0.34 of a percent (ff, 125 C, 1.89 V), and the open-loop run's measured code error from -2.08% to -2.10%. Signoff sim exits with 1 while the spur rows give no value, so the reduction ran on its own with the command below, which the Makefile now runs after such an exit. The multiplier notes, section Results, discuss it.
 
 <!-- lock study: from here -->
 ## Lock across corners

@@ -337,7 +337,7 @@ The bias misses its line by 3.9 uA. The vbp branch's feed (8 lvt units), the fin
 | bias, trim, fine segment and hold | 56 and 2 resistors (48 in the landing before: this landing adds the vbp branch's diode and its feed, 4, the fine tail's diode and feed, 3, the tail, the boost branch's switch and the two gate switches of its copies, 4, and the inverter `bz`, 2, and drops the two old copies, the sink's diode, the PMOS segment and the two drain switches of the boost, 5) | |
 | multiplier | 522, 2 resistors and a MIM capacitor | |
 
-Budget lines of the parts that this landing and the one before touch, by hand where nothing is drawn:
+Budget lines of the parts that commits ce73f73 and eacde2d touch, by hand where nothing is drawn:
 
 | part | line | figure |
 |---|---|---|
