@@ -75,9 +75,9 @@ that a second review found by reading the plan.
        the target by about 7% and the spread model is optimistic by about
        as much. The rows ``edge_dnl_mismatch`` and
        ``reference_spur_mismatch`` (40 samples at tt) are in the
-       specification and stay open until the injection and tracking loop
-       step writes the mismatch bench. ``make mc`` (500 samples) does not
-       exist yet and needs the same bench.
+       specification and stay open until the block meets them (multiplier
+       notes, Results). ``make mc`` (500 samples) does not exist yet and
+       needs the mismatch bench.
    * - R3
      - high
      - A single-ended gate on a slow starved ramp switches at its own

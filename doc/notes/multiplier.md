@@ -8,7 +8,7 @@ The multiplier at this step holds the eight-cell ring, the bias generator that s
 | ref | input | its rise times the injection, its fall reaches nothing that the ring sees |
 | enable | input | high runs the bias and releases the clamps of every delay cell, low holds the ring in its reset state with every bias current off |
 | inject | input | high injects the reference and, after the bias's hold, runs the tracking loop; low stops the replica, gives cell 0 the ring's own inputs and holds the loop capacitor at the middle of the fine range |
-| trim[2:0] | input | coarse starving current, code 0 slowest, steps of equal ratio |
+| trim[2:0] | input | coarse starving current, code 0 slowest, steps of equal ratio; chosen with `inject` low at the temperature and supply of use, because a code chosen at 27 C fails to lock at 125 C and 1.89 V on the fast corner |
 | out | output | not connected inside |
 
 The schematics of this step (xschem/multiplier.sch, loop.sch and squarer.sch) are placed by xschem/draw.py from the device lists in xschem/lists, so a change is made in the list and the sheet is placed again. xschem/bias.sch is edited as a sheet and sized by Sendel.
@@ -242,7 +242,7 @@ The fine range bench (below) reads +14.1% and -22.9% at tt (`signoff sim signoff
 
 benches/lock.sp is a signoff deck that reads `fref`, `duty` and `enable_phase` (and `loop_open`, for the open-loop run). Its control script runs two transients:
 
-1. Calibration: `inject` low at the middle code 3, `enable` at 20 ns, 0.85 us at a 200 ps step (the trim sweep's step). The free-running frequency over three periods from 0.6 us, after the bias has settled, and the code ratio of the plan (1.1463) give the code nearest the nominal reference of 39.375 MHz, `trim_code`, and the chosen code's free-running error against it, `trim_error_pct`. The code is chosen for 39.375 MHz whatever `fref` is, so that the lock-range runs hold the code of the nominal reference, as the lock-range row asks. The error is computed from the middle code's frequency and the ratio, so away from code 3 it carries the ratio's own error (reports/trim.md gives the measured steps).
+1. Calibration: `inject` low at the middle code 3, `enable` at 20 ns, 0.85 us at a 200 ps step (the trim sweep's step). The free-running frequency over three periods from 0.6 us, after the bias has settled, and the code ratio of the plan (1.1463) give the code nearest the nominal reference of 39.375 MHz, `trim_code`, and the chosen code's free-running error against it, `trim_error_pct`. Each run chooses its code at its own corner: the code is chosen with `inject` low at the temperature and supply of use, because a code chosen at 27 C fails to lock at 125 C and 1.89 V on the fast corner. The code is chosen for 39.375 MHz whatever `fref` is, so that the lock-range runs hold the code of the nominal reference, as the lock-range row asks. The error is computed from the middle code's frequency and the ratio, so away from code 3 it carries the ratio's own error (reports/trim.md gives the measured steps).
 2. Lock: from `enable` low with the bias off, at the chosen code with `inject` high, `enable` rising `enable_phase` of a period after a reference edge, 100 ps ahead of it, then 57 reference cycles at a 50 ps step. The run ends half a period after the reference edge that closes cycle 57, the last edge that benches/lock.tcl reads: 1.496 us at tt and enable phase 0, and 1.521 us at the other phases, whose cycle 1 begins a period later.
 
 Up to commit fe5ce3e the calibration ran to 1.05 us and measured from 0.8 us, which was chosen while the bias took up to 1.1 us to settle (the figures of 3ffea5a in Start-up from enable and from the supply), and the lock run ended at 1.56 us whatever the phase and the reference. Both were cut for the CI budget (reports/ci_budget.md) once the bias of eacde2d was seen to settle within 0.4 us. Scratch copies of the calibration at the 35 corners (the run folders of the CI run of fe5ce3e, the calibration transient to 1.05 us with the frequency over three periods from 0.4, 0.5, 0.6 and 0.8 us) gave the same code from 0.6 us as from 0.8 us at every corner, with the code's error within 0.30 of a percent of it. The frequency still moves at 125 C: from 0.6 us it reads 0.13 to 0.30% above the reading from 0.8 us at the twelve 125 C corners, and within 0.06% at the others. From 0.5 us two corners chose another code (ff and sf, 125 C, 1.89 V, both near the middle between two codes), so 0.6 us is kept.
@@ -286,7 +286,7 @@ The fine range bench (`signoff sim signoff/multiplier.toml fine_range` on the wo
 | ss, -40 C, 1.71 V, passives high / low | +13.8 / +13.5 | -21.6 / -20.9 |
 | ff, 125 C, 1.71 V, passives high / low | +13.3 / +14.1 | -21.3 / -21.5 |
 
-What is not shown yet: the lock figures carry no mismatch (the mismatch bench is not written), no wiring of the block beyond the bench's 8 fF a phase node, and are read on the ring's phases, since the combiner is not built. The bias draws 11.9 uA at tt against its 8 uA line (Supply current).
+The lock figures carry no mismatch, and under mismatch at tt the edge DNL and spur rows fail, because the tracking loop can run past the end of its range. What is not shown yet: the lock figures carry no wiring of the block beyond the bench's 8 fF a phase node, and are read on the ring's phases, since the combiner is not built. The bias draws 11.9 uA at tt against its 8 uA line (Supply current).
 
 ## Supply current at tt, 27 C, 1.8 V
 
