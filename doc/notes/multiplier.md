@@ -242,7 +242,7 @@ The fine range bench (below) reads +14.1% and -22.9% at tt (`signoff sim signoff
 
 benches/lock.sp is a signoff deck that reads `fref`, `duty` and `enable_phase` (and `loop_open`, for the open-loop run). Its control script runs two transients:
 
-1. Calibration: `inject` low at the middle code 3, `enable` at 20 ns, 0.85 us at a 200 ps step (the trim sweep's step). The free-running frequency over three periods from 0.6 us, after the bias has settled, and the code ratio of the plan (1.1463) give the code nearest the nominal reference of 39.375 MHz, `trim_code`, and the chosen code's free-running error against it, `trim_error_pct`. Each run chooses its code at its own corner: the code is chosen with `inject` low at the temperature and supply of use, because a code chosen at 27 C fails to lock at 125 C and 1.89 V on the fast corner. The code is chosen for 39.375 MHz whatever `fref` is, so that the lock-range runs hold the code of the nominal reference, as the lock-range row asks. The error is computed from the middle code's frequency and the ratio, so away from code 3 it carries the ratio's own error (reports/trim.md gives the measured steps).
+1. Calibration: `inject` low at the middle code 3, `enable` at 20 ns, 0.85 us at a 200 ps step (the trim sweep's step). The free-running frequency over three periods from 0.6 us, after the bias has settled, and the code ratio of the plan (1.1463) give the code nearest the nominal reference of 39.375 MHz, `trim_code`, and the chosen code's free-running error against it, `trim_error_pct`. The code is chosen with `inject` low at the temperature and supply of use, because a code chosen at 27 C fails to lock at 125 C and 1.89 V on the fast corner, and the bench chooses it at the corner of each run. The code is chosen for 39.375 MHz whatever `fref` is, so that the lock-range runs hold the code of the nominal reference, as the lock-range row asks. The error is computed from the middle code's frequency and the ratio, so away from code 3 it carries the ratio's own error (reports/trim.md gives the measured steps).
 2. Lock: from `enable` low with the bias off, at the chosen code with `inject` high, `enable` rising `enable_phase` of a period after a reference edge, 100 ps ahead of it, then 57 reference cycles at a 50 ps step. The run ends half a period after the reference edge that closes cycle 57, the last edge that benches/lock.tcl reads: 1.496 us at tt and enable phase 0, and 1.521 us at the other phases, whose cycle 1 begins a period later.
 
 Up to commit fe5ce3e the calibration ran to 1.05 us and measured from 0.8 us, which was chosen while the bias took up to 1.1 us to settle (the figures of 3ffea5a in Start-up from enable and from the supply), and the lock run ended at 1.56 us whatever the phase and the reference. Both were cut for the CI budget (reports/ci_budget.md) once the bias of eacde2d was seen to settle within 0.4 us. Scratch copies of the calibration at the 35 corners (the run folders of the CI run of fe5ce3e, the calibration transient to 1.05 us with the frequency over three periods from 0.4, 0.5, 0.6 and 0.8 us) gave the same code from 0.6 us as from 0.8 us at every corner, with the code's error within 0.30 of a percent of it. The frequency still moves at 125 C: from 0.6 us it reads 0.13 to 0.30% above the reading from 0.8 us at the twelve 125 C corners, and within 0.06% at the others. From 0.5 us two corners chose another code (ff and sf, 125 C, 1.89 V, both near the middle between two codes), so 0.6 us is kept.
